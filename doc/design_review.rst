@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and
+again later with cases worked from the plan and the specification. Each finding below
+was fixed in the plan or the design, and the last column names the bench, test or run
+that covers it. Findings C1 to C4 come from the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Top-plate parasitics shrink the DAC's reach to about +-0.77 V, so a ramp or level at +-0.8 V reads 0 or 1023 and sits 13 LSB off its line.
+     - high
+     - Full scale is what the DAC reaches (Cp budgeted at 4.5% of C_total); stimuli that must not clip stay inside +-0.72 V.
+     - levels and convert at every corner with stimuli inside +-0.72 V; ramp prints ``fullscale_v`` and ``cp_share``.
+   * - R2
+     - Counting every terminal pair fails on the boosted gate against the grounded bulk, and a single cascode on the gate pull-down sees Vin + Vth (about 1.45 V).
+     - high
+     - Only \|Vgs\|, \|Vgd\| and \|Vds\| count, with junctions reverse-biased. The turn-off path is two NMOS in series with the middle held at vdda during track; the gate PMOS sits in a well on the boot capacitor's top; no clock doubler.
+     - ramp ``stress_v`` and ``forward_v`` at vdd = 1.32 V at every corner (generated measures over every device of the four switches).
+   * - R3
+     - The CPU budget did not close, and a levels command of 16 sequential runs passed the default 30-minute run limit.
+     - high
+     - Shortest useful runs, levels in four workers, ``minutes`` on long benches, four mismatch samples on the offset row.
+     - CI's own run; the README records the core-minutes of each bench.
+   * - R4
+     - Channel B converts untracked plates in its first pass after reset and flags the word valid.
+     - medium
+     - A sampled flag per channel, set at its first sampling edge; valid stays low until then.
+     - ``convert`` ``stream_errors``; levels takes the first valid word of each channel. The sequencer bench and the Icarus reset test are not built yet (listed in ``signoff/pending``).
+   * - R5
+     - With the preamplifier's tail on during track, 1 to 4 fC of input-dependent gate charge returns as an S-shaped error of up to 2 LSB.
+     - high
+     - The tail is off during track and turns on from the non-overlapping hold phase.
+     - levels (linearity rows); the model's block run of this term is not built yet.
+   * - R6
+     - At a nominal corner the two channels are one netlist, so the model could not see interleaving spurs.
+     - medium
+     - The SNDR rows run four mismatch samples at every corner.
+     - model bench (not built yet, listed in ``signoff/pending``).
+   * - R7
+     - One conversion per search point on the noisy model can round to the wrong trim code.
+     - medium
+     - The model averages 64 conversions per search point.
+     - ``tests/test_search.py`` runs the search on a noisy synthetic channel with and without averaging.
+   * - R8
+     - The NMOS preamplifier had almost no tail headroom at ss, -40 C, 1.08 V with inputs at 0.6 V.
+     - medium
+     - Input common mode 0.65 V and a pair at low current density.
+     - comparator bench prints ``tail_v``; convert and levels at ss_1v08_m40c.
+   * - R9
+     - A 1.14 um square cap_cmim is under rule MIM.f.
+     - low
+     - The unit is 1.15 um square.
+     - cdac netlist; DRC once the DAC is drawn.
+   * - C1
+     - The search was repeated at every corner and sample, so drift of offset after the tester's single trim was never judged; two latches 20 mV apart can drift 1.5 LSB apart and every row still passes.
+     - high
+     - The trim bench searches at 1.2 V and 27 C on the corner's process and mismatch, keeps those codes, and measures the offset left at the corner's own supply and temperature.
+     - ``trim`` at every corner and sample.
+   * - C2
+     - The sequencer's delays were left out of the comparator's half cycle: a comparator needing 1.6 ns passes in ngspice and fails in silicon at the slow corner.
+     - high
+     - One interface budget, set from the slow corner: 0.5 ns from a clock edge to a control line and 0.4 ns from the decision to the registers. The ngspice bridges carry it, and the kit cells add their own delay. The flow is to use the same numbers as its input and output delays.
+     - convert, levels and trim run with these delays; the flow is not built yet (listed in ``signoff/pending``).
+   * - C3
+     - Three words per channel and a free line hide a wrong last word (only e/3 shows).
+     - medium
+     - The convert bench takes eight words and judges each against lines fitted to the other words, with one slope shared by both channels.
+     - ``convert`` ``fit_error_lsb``; ``tests/test_fit.py`` shows a lone 6 LSB error read in full. Judging against the levels line is not possible inside one bench and is listed in ``signoff/pending``.
+   * - C4
+     - After a full-scale change the boot capacitor drives the gate towards 2.2 V while the plate still holds the old sample near 0.27 V, which the gradual ramp never showed.
+     - high
+     - Each channel's consecutive samples in the ramp bench lie at opposite ends, with the input at the far end when track starts; the switch's gate edge is slowed.
+     - ramp ``stress_v`` at vdd = 1.32 V at every corner.

@@ -1,0 +1,1 @@
+"""Measurements of Yucta's benches: words, line fits, ramp skew and gain, offset search."""

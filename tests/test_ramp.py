@@ -1,0 +1,64 @@
+import numpy as np
+import pytest
+
+from measure import ramp
+
+SLOPE = 0.1e9          # V/s, differential
+LEVEL = 0.7
+
+
+def held(gain, delay, offset):
+    """Four samples: +level rising, -level falling, +level falling, -level rising."""
+    levels = np.array([LEVEL, -LEVEL, LEVEL, -LEVEL])
+    slopes = np.array([SLOPE, -SLOPE, -SLOPE, SLOPE])
+    return levels, slopes, gain * (levels + slopes * delay) + offset
+
+
+def test_recovers_gain_delay_and_offset():
+    levels, slopes, values = held(0.985, 12e-12, 3e-3)
+    channel = ramp.solve(levels, slopes, values, [0.39, 0.39])
+    assert channel.gain == pytest.approx(0.985, rel=1e-9)
+    assert channel.delay == pytest.approx(12e-12, rel=1e-6)
+    assert channel.offset == pytest.approx(3e-3, rel=1e-6)
+
+
+def test_skew_sign_and_size():
+    early = ramp.solve(*held(1.0, 5e-12, 0), [0.39])
+    late = ramp.solve(*held(1.0, 15e-12, 0), [0.39])
+    assert ramp.skew(early, late) == pytest.approx(10e-12, rel=1e-6)
+    assert ramp.skew(late, early) == pytest.approx(-10e-12, rel=1e-6)
+
+
+def test_offset_does_not_leak_into_skew():
+    plain = ramp.solve(*held(1.0, 5e-12, 0), [0.39])
+    shifted = ramp.solve(*held(1.0, 5e-12, 8e-3), [0.39])
+    assert ramp.skew(plain, shifted) == pytest.approx(0, abs=1e-16)
+
+
+def test_gain_mismatch_covers_sampling_and_dac():
+    first = ramp.solve(*held(1.000, 0, 0), [0.3900])
+    second = ramp.solve(*held(0.998, 0, 0), [0.3900])
+    assert ramp.gain_mismatch(first, second) * 100 == pytest.approx(0.2004, rel=1e-3)
+    # a DAC step that is 0.2% larger lowers the conversion gain by the same share
+    third = ramp.solve(*held(1.000, 0, 0), [0.3900 * 1.002])
+    assert ramp.gain_mismatch(first, third) * 100 == pytest.approx(0.2, rel=1e-3)
+
+
+def test_full_scale_and_parasitic_share():
+    vref = 0.8
+    cp = 0.045
+    step = vref / 2 / (1 + cp)
+    channel = ramp.solve(*held(0.98, 0, 0), [step])   # the sampling gain does not enter
+    span, share = ramp.full_scale(channel, vref)
+    assert span == pytest.approx(vref * 511 / 512 / (1 + cp), rel=1e-9)
+    assert share == pytest.approx(cp, rel=1e-9)
+
+
+def test_bad_samples_fail():
+    levels, slopes, values = held(1, 0, 0)
+    with pytest.raises(ValueError):
+        ramp.solve(levels[:2], slopes[:2], values[:2], [0.39])
+    with pytest.raises(ValueError):
+        ramp.solve(levels, np.abs(slopes), values, [0.39])   # no falling slope: delay and offset mix
+    with pytest.raises(ValueError):
+        ramp.solve(levels, slopes, values, [])

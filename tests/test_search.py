@@ -1,0 +1,77 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import search
+
+LSB = 1.49e-3
+
+
+def converter(step_at, noise=0.0, seed=1):
+    """A channel whose word steps from 511 to 512 at step_at volts, with Gaussian noise."""
+    generator = np.random.default_rng(seed)
+
+    def convert(volts):
+        return math.floor((volts - step_at) / LSB + noise * generator.standard_normal() + 512)
+    return convert
+
+
+def run(convert, average=1):
+    finder = search.StepSearch(LSB)
+    while not finder.done:
+        volts = finder.next_input()
+        finder.record(np.mean([convert(volts) for _ in range(average)]))
+    return finder
+
+
+@pytest.mark.parametrize("step_at", [0.37e-3, -12.3e-3, 5.0e-3, 0.1e-3, -0.74e-3])
+def test_finds_the_step_to_an_eighth(step_at):
+    finder = run(converter(step_at))
+    assert abs(finder.step_volts - step_at) <= LSB / 8
+    assert finder.offset_lsb == pytest.approx(-step_at / LSB, abs=1 / 8)
+    assert finder.conversions <= 6
+
+
+def test_offset_sign():
+    high = run(converter(-3 * LSB))        # codes read 3 LSB high
+    assert high.offset_lsb == pytest.approx(3, abs=1 / 8)
+
+
+def test_noisy_channel_with_averaging():
+    step_at = 2.3e-3
+    misses = []
+    for seed in range(8):
+        finder = run(converter(step_at, noise=0.26, seed=seed), average=64)
+        misses.append(abs(finder.step_volts - step_at) / LSB)
+    assert max(misses) < 0.25
+    single = [abs(run(converter(step_at, noise=0.26, seed=seed)).step_volts - step_at) / LSB for seed in range(8)]
+    assert max(single) > max(misses)
+
+
+def test_trim_codes_round_the_difference():
+    assert search.trim_codes(3.4, 1.2) == (3, 1)
+    assert search.trim_codes(1.2, 3.4) == (1, 3)
+    code_a, code_b = search.trim_codes(-7.6, 2.45)
+    assert (code_a, code_b) == (-8, 2)
+    assert abs((-7.6 - code_a) - (2.45 - code_b)) <= 0.5
+
+
+def test_trim_out_of_range_fails():
+    with pytest.raises(search.SearchError):
+        search.trim_codes(40.0, 0.0)
+
+
+def test_garbled_word_fails():
+    finder = search.StepSearch(LSB)
+    with pytest.raises(search.SearchError):
+        finder.record(float("nan"))
+    with pytest.raises(ValueError):
+        search.StepSearch(0)
+
+
+def test_unfinished_search_has_no_answer():
+    finder = search.StepSearch(LSB)
+    finder.record(512)
+    with pytest.raises(search.SearchError):
+        finder.step_volts

@@ -1,0 +1,46 @@
+# Design failures
+
+Each entry says what failed, why, and what fixed it. Figures come from the schematic
+unless an entry says otherwise.
+
+## Sequencer in ngspice
+
+**Control lines of the wrong channel.** With the sequencer wrapped as one 54-bit output
+vector, channel A's lines appeared on nodes meant for channel B and the valid pulse
+showed up on a DAC line. Cause: ngspice's Verilator shim reads each output bit with
+`1 << i` on an int, so bits 32 and above alias onto bits 0 to 21. Fix: the wrapper has
+three output vectors of at most 21 bits (stream, control_a, control_b), and the
+Makefile checks that vlnggen lists them in that order.
+
+**Both channels on the same count.** Channel B ran in step with A, so both sampled on
+the same edge. Cause: the bench held reset low from time zero, and Verilator starts its
+inputs at 0, so the asynchronous reset saw no falling edge and the counters kept their
+initial zero. Fix: the bench drives a reset pulse (high, low, high), as a power-on reset
+circuit would.
+
+## Comparator
+
+**Small inputs decided like the previous decision.** At tt, inputs of 0.25 LSB were
+decided wrongly in both directions. Cause: the NAND SR latch loaded the StrongARM's
+nodes directly, and a NAND input's capacitance depends on its held state, which gave
+more than 2 mV of hysteresis at the latch input. Fix: matched two-inverter buffers
+inside strongarm_latch, in the same state at the start of every decision.
+
+**Slow decision at ss_1v08_m40c** (1.00 to 1.08 ns against 1.2 ns). Cause: the
+regeneration stalls with the latch nodes near 0.55 V, because Vtn + |Vtp| is about vdd
+at ss, -40 C, and wider cross-coupled devices made it worse. Fix: input pair 4 to 6 um,
+clocked tail 3 to 5 um, cross-coupled devices 2 to 1.5 um, giving 953 ps.
+
+## DAC
+
+**C8 halves settled too slowly at ss.** A 4 um PMOS in the C8 driver reached only
+0.049 LSB after 4.17 ns at ss_1v08_m40c (2.83 ns to 0.1 LSB). Cause: with 0.8 V of gate
+drive at ss, -40 C the PMOS is the slow side of the driver. Fix: 6 um for the C8 PMOS,
+scaled down bit by bit, giving 1.86 ns to 0.1 LSB.
+
+**Top-plate parasitic over budget.** The dac bench read Cp at 4.52% of C_total at tt
+and 5.11% at ff_1v32_105c against the 4.5% budget, with stand-ins for the switch and
+the preamplifier. Cause: about 25 fF of estimated wire, 6 fF of switch and 18 fF of the
+preamplifier pair; at ff the capacitors are 10% smaller while device capacitance is not.
+Full scale at ff is then +-0.760 V, at the edge of the +-0.76 V that the stimuli assume.
+Not fixed yet: the ramp bench measures the full scale with the real blocks.
