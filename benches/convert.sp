@@ -16,16 +16,15 @@ Yucta convert: the whole converter on a slow ramp, first eight valid words
 vinp_src inp_src 0 pwl(0 {vcm + vlow/2} {first} {vcm + vlow/2} {first + span} {vcm + vhigh/2} {tstop} {vcm + vhigh/2})
 vinn_src inn_src 0 pwl(0 {vcm - vlow/2} {first} {vcm - vlow/2} {first + span} {vcm - vhigh/2} {tstop} {vcm - vhigh/2})
 
-* power over two whole conversions of each channel
+* supply currents over two whole conversions of each channel; the post script forms power_mw
 .meas tran ianalog avg i(vdda_src) from=200n to=400n
 .meas tran ireference avg i(vref_src) from=200n to=400n
-.meas tran power_mw param='-(ianalog*vdd + ireference*vref)*1e3'
 
-* control
-.tran 20p {tstop}
+* control: the transient runs from the control block only, so that batch mode runs it once
+.csparam tstop = {tstop}
 .save v(qvalid) v(qchannel) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(inp_src) v(inn_src) i(vdda_src) i(vref_src)
 .control
-run
+tran 20p $&tstop
 wrdata words.txt v(qvalid) v(qchannel) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 wrdata input.txt v(inp_src) v(inn_src)
 .endc

@@ -25,10 +25,9 @@ def body(level, folder):
     return f"""{whole.offset_sources(0, 0)}
 vinp_src inp_src 0 {{vcm + {level:.6f}/2}}
 vinn_src inn_src 0 {{vcm - {level:.6f}/2}}
-.tran 20p {STOP}
 .save v(qvalid) v(qchannel) {' '.join(f'v(q{bit})' for bit in range(9, -1, -1))}
 .control
-run
+tran 20p {STOP}
 wrdata {folder}/words.txt v(qvalid) v(qchannel) {' '.join(f'v(q{bit})' for bit in range(9, -1, -1))}
 .endc"""
 
@@ -50,6 +49,7 @@ def main():
     print(f"code_error_a_lsb = {errors[0]:.4f}")
     print(f"code_error_b_lsb = {errors[1]:.4f}")
     print(f"code_error_lsb = {max(errors):.4f}")
+    print(whole.cpu_line())
 
 
 if __name__ == "__main__":

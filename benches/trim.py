@@ -48,6 +48,7 @@ class Session:
             text.append(answer)
         text = "".join(text)
         self.log.write(text)
+        self.log.flush()
         whole.check(text, f"'{line}'")
         return text
 
@@ -77,8 +78,11 @@ class Session:
         self.command(f"alter vdiff_src dc={volts:.7e}")
 
     def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.flush()
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
         self.process.wait()
         self.log.close()
 
@@ -138,6 +142,7 @@ def main():
     print(f"offset_a_lsb = {left_a.offset_lsb:.4f}")
     print(f"offset_b_lsb = {left_b.offset_lsb:.4f}")
     print(f"offset_lsb = {abs(left_a.offset_lsb - left_b.offset_lsb):.4f}")
+    print(whole.cpu_line())
 
 
 if __name__ == "__main__":

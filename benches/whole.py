@@ -6,6 +6,7 @@ netlist, the blocks above them and the converter's surroundings from converter.i
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -64,3 +65,9 @@ def run_batch(folder, title, body, minutes):
 def offset_sources(off_a, off_b):
     """The static offset pins as parameters of converter.inc."""
     return f".param off_a = {int(off_a)}\n.param off_b = {int(off_b)}"
+
+
+def cpu_line():
+    """CPU time of every ngspice run this bench started, for the README's budget."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return f"ngspice cpu seconds: {usage.ru_utime + usage.ru_stime:.1f}"

@@ -11,18 +11,22 @@ xcw0 clock vssa cparasitic c=10f
 * channel A: select gate
 xn1a gated_a clock vselect_a vssa sg13_lv_nmos w=7.7u l=0.13u
 xn2a vselect_a sel_a vssa vssa sg13_lv_nmos w=7.7u l=0.13u
-xp1a gated_a clock vdda vdda sg13_lv_pmos w=7.7u l=0.13u
+xp1a gated_a clock vdda vdda sg13_lv_pmos w=2u l=0.5u   ; slow rise at the clock's fall in hold, so xp3a lets go of trkb_a without a kick
 xp2a gated_a sel_a vdda vdda sg13_lv_pmos w=2u l=0.13u
 
 * channel A: window gate, drives the sampling edge
-xn3a trkb_a gated_a vwindow_a vssa sg13_lv_nmos w=4u l=0.26u
-xn4a vwindow_a win_a vssa vssa sg13_lv_nmos w=4u l=0.26u
+* The clocked device sits at the ground end of the stack, so gated_a does not couple
+* into trkb_a through it while win_a is low in hold.
+xn3a vwindow_a gated_a vssa vssa sg13_lv_nmos w=4u l=0.26u
+xn4a trkb_a win_a vwindow_a vssa sg13_lv_nmos w=2u l=0.13u
 xp3a trkb_a gated_a vdda vdda sg13_lv_pmos w=12u l=0.13u   ; sets the sampling edge into both switches
 xp4a trkb_a win_a vdda vdda sg13_lv_pmos w=1u l=0.13u   ; small, so the window edge couples little into trkb
+xk1a trkb_a trk_a vdda vdda sg13_lv_pmos w=1u l=0.13u   ; keeper through hold, weak against the stack at track start
 
 * channel A: track phase
 xn5a trk_a trkb_a vssa vssa sg13_lv_nmos w=2u l=0.13u
 xp5a trk_a trkb_a vdda vdda sg13_lv_pmos w=3u l=0.13u
+xcta trk_a vssa cap_cmim w=6u l=6u   ; damps the kick from trkb_a into trk_a at the sampling edge
 
 * channel A: hold delay
 xn6a delay1_a trk_a vssa vssa sg13_lv_nmos w=0.5u l=0.3u   ; chain sets about 450 ps of non-overlap at tt
@@ -43,18 +47,22 @@ xp11a hold_a delay4_a vhold_a vdda sg13_lv_pmos w=2u l=0.13u
 * channel B: select gate
 xn1b gated_b clock vselect_b vssa sg13_lv_nmos w=7.7u l=0.13u
 xn2b vselect_b sel_b vssa vssa sg13_lv_nmos w=7.7u l=0.13u
-xp1b gated_b clock vdda vdda sg13_lv_pmos w=7.7u l=0.13u
+xp1b gated_b clock vdda vdda sg13_lv_pmos w=2u l=0.5u   ; slow rise at the clock's fall in hold, so xp3b lets go of trkb_b without a kick
 xp2b gated_b sel_b vdda vdda sg13_lv_pmos w=2u l=0.13u
 
 * channel B: window gate, drives the sampling edge
-xn3b trkb_b gated_b vwindow_b vssa sg13_lv_nmos w=4u l=0.26u
-xn4b vwindow_b win_b vssa vssa sg13_lv_nmos w=4u l=0.26u
+* The clocked device sits at the ground end of the stack, so gated_b does not couple
+* into trkb_b through it while win_b is low in hold.
+xn3b vwindow_b gated_b vssa vssa sg13_lv_nmos w=4u l=0.26u
+xn4b trkb_b win_b vwindow_b vssa sg13_lv_nmos w=2u l=0.13u
 xp3b trkb_b gated_b vdda vdda sg13_lv_pmos w=12u l=0.13u   ; sets the sampling edge into both switches
 xp4b trkb_b win_b vdda vdda sg13_lv_pmos w=1u l=0.13u   ; small, so the window edge couples little into trkb
+xk1b trkb_b trk_b vdda vdda sg13_lv_pmos w=1u l=0.13u   ; keeper through hold, weak against the stack at track start
 
 * channel B: track phase
 xn5b trk_b trkb_b vssa vssa sg13_lv_nmos w=2u l=0.13u
 xp5b trk_b trkb_b vdda vdda sg13_lv_pmos w=3u l=0.13u
+xctb trk_b vssa cap_cmim w=6u l=6u   ; damps the kick from trkb_b into trk_b at the sampling edge
 
 * channel B: hold delay
 xn6b delay1_b trk_b vssa vssa sg13_lv_nmos w=0.5u l=0.3u   ; chain sets about 450 ps of non-overlap at tt

@@ -1,6 +1,6 @@
 """Figures of the convert bench from the words and the input that its deck wrote.
 
-Run after the deck, in its folder: python3 -m measure.convert FOLDER VDD
+Run after the deck: python3 -m measure.convert FOLDER VDD VREF
 """
 
 import sys
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import fit, words
+from measure import fit, ramp, words
 
 CLOCK = 1 / 240e6
 FIRST_WORD = 24 * CLOCK          # channel A's first valid word leaves on the 24th rising edge
@@ -36,15 +36,26 @@ def figures(folder, vdd):
     return found, when, differential, error, errors
 
 
+def power_mw(log, vdd, vref):
+    """Analog supply and reference power from the deck's average currents, which flow out of their sources."""
+    values = ramp.read_log(log)
+    try:
+        return -(values["ianalog"] * vdd + values["ireference"] * vref) * 1e3
+    except KeyError as missing:
+        raise words.WordError(f"{log} has no measure {missing}") from None
+
+
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: python3 -m measure.convert FOLDER VDD")
-    found, when, differential, error, errors = figures(Path(argv[1]), float(argv[2]))
+    if len(argv) != 4:
+        raise SystemExit("usage: python3 -m measure.convert FOLDER VDD VREF")
+    folder, vdd, vref = Path(argv[1]), float(argv[2]), float(argv[3])
+    found, when, differential, error, errors = figures(folder, vdd)
     for (_, channel, word), instant, volts in zip(found, when, differential):
         print(f"word channel {'AB'[channel]} sampled {instant * 1e9:.2f} ns input {volts:+.5f} V code {word}")
     print(f"words = {len(found)}")
     print(f"fit_error_lsb = {error:.4f}")
     print(f"stream_errors = {errors}")
+    print(f"power_mw = {power_mw(folder / 'run.log', vdd, vref):.4f}")
 
 
 if __name__ == "__main__":

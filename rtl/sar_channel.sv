@@ -35,7 +35,8 @@ module sar_channel #(
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       count      <= 5'(START);
-      win        <= (START <= 2);
+      // Both channels leave reset in hold, so that the boot capacitors charge before the first track.
+      win        <= 1'b0;
       sampled    <= 1'b0;
       code       <= '0;
       up         <= '0;

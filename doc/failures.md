@@ -18,6 +18,43 @@ inputs at 0, so the asynchronous reset saw no falling edge and the counters kept
 initial zero. Fix: the bench drives a reset pulse (high, low, high), as a power-on reset
 circuit would.
 
+## Bootstrapped switch and phase generator
+
+**Turn-off cascode over its rating.** The cascode of the gate pull-down reached 1.62 V
+gate to middle node at turn-off (tt, vdd = 1.32 V, switch bench). Cause: the turn-off
+NMOS pulled the middle node down while the gate was still held at vin plus the boost
+through the strong gate PMOS. Fix: the bottom-plate pull-down was made dominant and
+the turn-off NMOS weak (2/0.5 um), so the gate falls with the bottom plate; 1.15 V.
+
+**Gate to bottom plate at turn-off.** 1.53 to 1.56 V. Cause: the bottom plate fell
+faster than the gate could follow through a 4 um gate PMOS. Fix: gate PMOS to 8 um and
+the bottom-plate pull-down slowed to 4/0.25 um; about 1.35 V.
+
+**Bottom plate below ground at track start.** The boot capacitor's bottom plate fell
+to -0.33 V, then -0.155 V, forward-biasing its junctions. Cause: the gate charged from
+the boot capacitor while the bottom plate floated. Fix: an rppd-delayed device (62 kOhm
+with a small capacitor, 4/0.13 um) holds the bottom plate at ground for about 1 ns after
+track starts, so the gate charges to vdda before the boost follows; the sag is gone.
+
+**Whole front end over the voltage rule.** The ramp bench, with each channel's
+consecutive samples at opposite ends of full scale, read stress_v 1.465 V and
+forward_v 0.221 V at tt, vdd = 1.32 V with the first cut, and 1.39 to 1.40 V and 0.09
+to 0.11 V at the three corners after the fixes above. Cause: trkb from the phase
+generator dips to -0.09 V before each sampling edge and rises to 1.39 V on the clock's
+falling edge in hold, when one 1 um PMOS holds it; and the boot capacitor's top sits
+below vdda while the bottom plate is held, forward-biasing the charging PMOS's vdda-side
+junction against its well.
+
+**Phases bench did not start at ss_1v08_m40c** ('timestep too small' at the operating
+point). Cause: the top plates float while the switches are off. Fix: the block bench
+sets `rshunt=1e12` (a time constant of about a second on 1 pF).
+
+**First conversion after reset.** The convert bench read channel A's first word
+about 3 LSB below the line through the other seven, which left fit_error_lsb at 3.95.
+Cause: the sequencer left reset with channel A in track, so the first track began
+before the boot capacitors had ever been charged in hold. Fix: both channels leave
+reset in hold; channel A's first track starts on the first clock edge.
+
 ## Comparator
 
 **Small inputs decided like the previous decision.** At tt, inputs of 0.25 LSB were
