@@ -3,11 +3,14 @@ Yucta ramp: both channels' front ends sample a piecewise ramp, then step their D
 * The phase generator, switches, DACs, drivers and comparators are the converter's own
 * (the yucta cell); its control lines come from pulse sources through the same kit cells
 * as in the converter. Channel A samples on clock edges 4, 10, 16 and 22, channel B on
-* 7, 13, 19 and 25, each after three cycles of track. One cycle after each sampling edge
+* 7, 13, 19 and 25, each after two cycles of track. One cycle after each sampling edge
 * the C8 halves move as after a decision D9 = 1, and they return to rest when track restarts.
-* At each sampling edge the input passes +-v0 with slope +-s: A and B each see a rising
-* and a falling pass at each sign, and each channel's consecutive samples are at opposite
-* ends, so that every track starts with a full-scale change (the switch's worst stress).
+* At each sampling edge the input passes +-v0 with slope +-slope: A and B each see a rising
+* and a falling pass at each sign. The input keeps its slope for 1.5 ns after the edge, so
+* that the switch is off before it moves, and then goes to the far end of full scale, where
+* the other channel's track starts: each channel's consecutive samples are at opposite ends,
+* and every track starts with the plate a full scale away from the input (the switch's
+* worst stress).
 
 * include
 .include ../circuits/yucta.spice
@@ -20,8 +23,8 @@ Yucta ramp: both channels' front ends sample a piecewise ramp, then step their D
 * parameters
 .param tclk = {1/240e6}
 .param tctl = 0.5n                  ; clock edge to a control line, as in the converter
-.param v0 = 0.70                    ; differential level at a sampling edge
-.param slope = 0.1e9                ; V/s around a sampling edge
+.param v0 = 0.68                    ; differential level at a sampling edge
+.param slope = 0.05e9               ; V/s around a sampling edge
 .param edge = 25p                   ; the clock source's 50% point after its start
 .param full = 0.76                  ; full scale, where the input waits between samples
 .param tstop = {28.5*tclk}
@@ -48,16 +51,17 @@ rclk clk_s clk 50
 .param t22 = {22*tclk + edge}
 .param t25 = {25*tclk + edge}
 .param d = {slope*0.5n}
+.param late = {slope*1.5n}
 vdiff_src diff 0 pwl(
-+ 0 {full} {t4 - 1n} {full} {t4 - 0.5n} {v0 - d} {t4 + 0.5n} {v0 + d}
-+ {t4 + 1n} {full} {t7 - 1n} {full} {t7 - 0.5n} {v0 - d} {t7 + 0.5n} {v0 + d}
-+ {t7 + 1n} {-full} {t10 - 1n} {-full} {t10 - 0.5n} {-v0 + d} {t10 + 0.5n} {-v0 - d}
-+ {t10 + 1n} {-full} {t13 - 1n} {-full} {t13 - 0.5n} {-v0 + d} {t13 + 0.5n} {-v0 - d}
-+ {t13 + 1n} {full} {t16 - 1n} {full} {t16 - 0.5n} {v0 + d} {t16 + 0.5n} {v0 - d}
-+ {t16 + 1n} {full} {t19 - 1n} {full} {t19 - 0.5n} {v0 + d} {t19 + 0.5n} {v0 - d}
-+ {t19 + 1n} {-full} {t22 - 1n} {-full} {t22 - 0.5n} {-v0 - d} {t22 + 0.5n} {-v0 + d}
-+ {t22 + 1n} {-full} {t25 - 1n} {-full} {t25 - 0.5n} {-v0 - d} {t25 + 0.5n} {-v0 + d}
-+ {t25 + 1n} {-v0 + d} {tstop} {-v0 + d})
++ 0 {full} {t4 - 1n} {full} {t4 - 0.5n} {v0 - d} {t4 + 1.5n} {v0 + late}
++ {t4 + 2.5n} {full} {t7 - 1n} {full} {t7 - 0.5n} {v0 - d} {t7 + 1.5n} {v0 + late}
++ {t7 + 2.5n} {-full} {t10 - 1n} {-full} {t10 - 0.5n} {-v0 + d} {t10 + 1.5n} {-v0 - late}
++ {t10 + 2.5n} {-full} {t13 - 1n} {-full} {t13 - 0.5n} {-v0 + d} {t13 + 1.5n} {-v0 - late}
++ {t13 + 2.5n} {full} {t16 - 1n} {full} {t16 - 0.5n} {v0 + d} {t16 + 1.5n} {v0 - late}
++ {t16 + 2.5n} {full} {t19 - 1n} {full} {t19 - 0.5n} {v0 + d} {t19 + 1.5n} {v0 - late}
++ {t19 + 2.5n} {-full} {t22 - 1n} {-full} {t22 - 0.5n} {-v0 - d} {t22 + 1.5n} {-v0 + late}
++ {t22 + 2.5n} {-full} {t25 - 1n} {-full} {t25 - 0.5n} {-v0 - d} {t25 + 1.5n} {-v0 + late}
++ {tstop} {-v0 + late})
 binp_src inp_src 0 v={vcm} + v(diff)/2
 binn_src inn_src 0 v={vcm} - v(diff)/2
 rinp inp_src vinp 50
@@ -67,12 +71,12 @@ rinn inn_src vinn 50
 * runs three cycles after A. Strobes stay off; only the C8 halves move.
 .param shift_b = {3*tclk}
 vquiet quiet 0 {vdd}
-vwin_a l_a_win 0 pulse({vdd} 0 {tclk + tctl} 50p 50p {3*tclk - 50p} {6*tclk})
+vwin_a l_a_win 0 pulse({vdd} 0 {2*tclk + tctl} 50p 50p {2*tclk - 50p} {6*tclk})
 vsel_a l_a_sel 0 pulse({vdd} 0 {3.5*tclk + tctl} 50p 50p {tclk - 50p} {6*tclk})
-vdn8_a l_a_dn8 0 pulse({vdd} 0 {5*tclk + tctl} 50p 50p {2*tclk - 50p} {6*tclk})
-vwin_b l_b_win 0 pulse({vdd} 0 {tclk + tctl + shift_b} 50p 50p {3*tclk - 50p} {6*tclk})
+vdn8_a l_a_dn8 0 pulse({vdd} 0 {5*tclk + tctl} 50p 50p {3*tclk - 50p} {6*tclk})
+vwin_b l_b_win 0 pulse({vdd} 0 {2*tclk + tctl + shift_b} 50p 50p {2*tclk - 50p} {6*tclk})
 vsel_b l_b_sel 0 pulse({vdd} 0 {3.5*tclk + tctl + shift_b} 50p 50p {tclk - 50p} {6*tclk})
-vdn8_b l_b_dn8 0 pulse({vdd} 0 {5*tclk + tctl + shift_b} 50p 50p {2*tclk - 50p} {6*tclk})
+vdn8_b l_b_dn8 0 pulse({vdd} 0 {5*tclk + tctl + shift_b} 50p 50p {3*tclk - 50p} {6*tclk})
 
 * kit cells and the converter's analog part
 xlia l_a_sel l_a_win quiet quiet quiet quiet quiet quiet quiet quiet quiet l_a_dn8 quiet quiet quiet

@@ -29,7 +29,7 @@ xp5a trk_a trkb_a vdda vdda sg13_lv_pmos w=3u l=0.13u
 xcta trk_a vssa cap_cmim w=6u l=6u   ; damps the kick from trkb_a into trk_a at the sampling edge
 
 * channel A: hold delay
-xn6a delay1_a trk_a vssa vssa sg13_lv_nmos w=0.5u l=0.3u   ; chain sets about 450 ps of non-overlap at tt
+xn6a delay1_a trk_a vssa vssa sg13_lv_nmos w=0.5u l=0.3u   ; chain sets about 520 ps of non-overlap at tt
 xp6a delay1_a trk_a vdda vdda sg13_lv_pmos w=0.5u l=0.3u
 xn7a delay2_a delay1_a vssa vssa sg13_lv_nmos w=0.5u l=0.3u
 xp7a delay2_a delay1_a vdda vdda sg13_lv_pmos w=0.5u l=0.3u
@@ -65,7 +65,7 @@ xp5b trk_b trkb_b vdda vdda sg13_lv_pmos w=3u l=0.13u
 xctb trk_b vssa cap_cmim w=6u l=6u   ; damps the kick from trkb_b into trk_b at the sampling edge
 
 * channel B: hold delay
-xn6b delay1_b trk_b vssa vssa sg13_lv_nmos w=0.5u l=0.3u   ; chain sets about 450 ps of non-overlap at tt
+xn6b delay1_b trk_b vssa vssa sg13_lv_nmos w=0.5u l=0.3u   ; chain sets about 520 ps of non-overlap at tt
 xp6b delay1_b trk_b vdda vdda sg13_lv_pmos w=0.5u l=0.3u
 xn7b delay2_b delay1_b vssa vssa sg13_lv_nmos w=0.5u l=0.3u
 xp7b delay2_b delay1_b vdda vdda sg13_lv_pmos w=0.5u l=0.3u

@@ -58,8 +58,6 @@ def full_scale(channel, vref):
 # the ramp bench's samples: channel, sampling edge, level sign, slope sign
 SAMPLES = [("a", 4, 1, 1), ("a", 10, -1, -1), ("a", 16, 1, -1), ("a", 22, -1, 1),
            ("b", 7, 1, 1), ("b", 13, -1, -1), ("b", 19, 1, -1), ("b", 25, -1, 1)]
-LEVEL = 0.70
-SLOPE = 0.1e9
 
 
 def read_log(path):
@@ -71,7 +69,16 @@ def read_log(path):
     return found
 
 
-def bench_figures(values, vref):
+def deck_parameters(deck):
+    """The level and slope that the deck's input passes at each sampling edge."""
+    import re
+    found = dict(re.findall(r"(?m)^\.param (v0|slope) = ([-+\d.e]+)", deck.read_text()))
+    if set(found) != {"v0", "slope"}:
+        raise ValueError(f"{deck} sets no v0 or slope")
+    return float(found["v0"]), float(found["slope"])
+
+
+def bench_figures(values, vref, level, slope):
     """Skew, gain mismatch, stress and full scale from the ramp bench's measures."""
     channels = {}
     for name in ("a", "b"):
@@ -81,8 +88,8 @@ def bench_figures(values, vref):
             steps = [values[f"step_{name}{edge}"] - values[f"held_{name}{edge}"] for _, edge, _, _ in rows]
         except KeyError as missing:
             raise ValueError(f"the log has no measure {missing}") from None
-        channels[name] = solve([LEVEL * sign for _, _, sign, _ in rows],
-                               [SLOPE * direction for _, _, _, direction in rows], held, steps)
+        channels[name] = solve([level * sign for _, _, sign, _ in rows],
+                               [slope * direction for _, _, _, direction in rows], held, steps)
     stress = [value for name, value in values.items() if name.startswith("stress_")]
     junction = [value for name, value in values.items() if name.startswith("junction_")]
     if not stress or not junction:
@@ -105,8 +112,10 @@ def bench_figures(values, vref):
 def main(argv):
     from pathlib import Path
     if len(argv) != 3:
-        raise SystemExit("usage: python3 -m measure.ramp RUNLOG VREF")
-    for name, value in bench_figures(read_log(Path(argv[1])), float(argv[2])).items():
+        raise SystemExit("usage: python3 -m measure.ramp FOLDER VREF")
+    folder = Path(argv[1])
+    level, slope = deck_parameters(folder / "run.sp")
+    for name, value in bench_figures(read_log(folder / "run.log"), float(argv[2]), level, slope).items():
         print(f"{name} = {value:.6g}")
 
 

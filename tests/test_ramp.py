@@ -62,3 +62,25 @@ def test_bad_samples_fail():
         ramp.solve(levels, np.abs(slopes), values, [0.39])   # no falling slope: delay and offset mix
     with pytest.raises(ValueError):
         ramp.solve(levels, slopes, values, [])
+
+
+def test_bench_figures_from_logged_measures(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(".param v0 = 0.68                    ; level\n.param slope = 0.05e9\n")
+    level, slope = ramp.deck_parameters(deck)
+    assert (level, slope) == (0.68, 0.05e9)
+    values = {"stress_x": 1.25, "stress_y": 1.31, "junction_x": -0.2, "junction_y": 0.05}
+    for name, delay in (("a", 0.0), ("b", 10e-12)):
+        for _, edge, sign, direction in [row for row in ramp.SAMPLES if row[0] == name]:
+            values[f"held_{name}{edge}"] = sign * level + direction * slope * delay
+            values[f"step_{name}{edge}"] = values[f"held_{name}{edge}"] - 0.38
+    figures = ramp.bench_figures(values, 0.8, level, slope)
+    assert figures["skew_ps"] == pytest.approx(10, rel=1e-6)
+    assert figures["gain_mismatch_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["stress_v"] == 1.31 and figures["forward_v"] == 0.05
+    del values["held_b13"]
+    with pytest.raises(ValueError, match="held_b13"):
+        ramp.bench_figures(values, 0.8, level, slope)
+    deck.write_text("* no parameters\n")
+    with pytest.raises(ValueError):
+        ramp.deck_parameters(deck)

@@ -45,6 +45,17 @@ falling edge in hold, when one 1 um PMOS holds it; and the boot capacitor's top 
 below vdda while the bottom plate is held, forward-biasing the charging PMOS's vdda-side
 junction against its well.
 
+**trkb disturbed by the clock.** With the window NAND's clocked input next to its
+output and a strong clocked pull-up on the select NAND's output, each clock edge kicked
+trkb: -0.09 V before every sampling edge and 1.39 V on the clock's falling edge in hold.
+Weakening both pull-ups of the select NAND (1u/1u) let its output swing to 1.58 V and
+-0.21 V instead, and an NMOS keeper on trkb fought the window PMOS at start-up (300 uA).
+Fix: the window NAND's gated device moved to the ground end of its stack, only the
+clocked pull-up of the select NAND weakened (2u/0.5u), a 1 um PMOS keeper holds trkb in
+hold, and a small capacitor damps trk. The overshoot in hold is gone; the dip before the
+sampling edge is -48 mV, which still puts 1.368 V on the turn-off stack's PMOS at tt,
+vdd = 1.32 V (ramp bench). Open.
+
 **Phases bench did not start at ss_1v08_m40c** ('timestep too small' at the operating
 point). Cause: the top plates float while the switches are off. Fix: the block bench
 sets `rshunt=1e12` (a time constant of about a second on 1 pF).
@@ -54,6 +65,23 @@ about 3 LSB below the line through the other seven, which left fit_error_lsb at 
 Cause: the sequencer left reset with channel A in track, so the first track began
 before the boot capacitors had ever been charged in hold. Fix: both channels leave
 reset in hold; channel A's first track starts on the first clock edge.
+
+## Benches
+
+**Skew and gain floor at ss.** With identical channels the ramp bench read 3.5 ps of
+skew and 0.072% of gain mismatch at ss_1v08_m40c (0.014 ps and 0.0003% at tt). Cause:
+the input left its slope 0.5 ns after each sampling edge with a full-scale step, and
+only after channel B's samples (A's next sample has the other sign); at ss the switch
+was not yet off, so the step reached B's held values and not A's. Fix: the input keeps
+its slope for 1.5 ns after each edge before it moves, and each track starts one cycle
+after the other channel's sampling edge, so the input still waits at the far end when
+track starts; the floor at ss is now 0.016 ps and 0.0001%.
+
+**Measures run twice.** The convert bench took twice as long as expected and its
+power measure failed the second time. Cause: a deck with both `.tran` and a `.control`
+block that runs the analysis simulates twice in batch mode. Fix: the analysis runs
+from the control block only, and the post script forms power_mw from the two average
+currents.
 
 ## Comparator
 
