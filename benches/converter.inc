@@ -9,6 +9,10 @@
 .include ../circuits/cdac.spice
 .include ../circuits/logic_interface.spice
 
+* The top plates float whenever the switches are off, and the operating point at ss_1v08_m40c
+* failed without a path to ground; 1e12 ohm on 1.1 pF is a time constant of about a second.
+.option rshunt=1e12
+
 * timing
 .param tclk = {1/240e6}
 .param trst = {tclk/2}

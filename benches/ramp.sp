@@ -6,7 +6,10 @@ Yucta ramp: both channels' front ends sample a piecewise ramp, then step their D
 * 7, 13, 19 and 25, each after two cycles of track. One cycle after each sampling edge
 * the C8 halves move as after a decision D9 = 1, and they return to rest when track restarts.
 * At each sampling edge the input passes +-v0 with slope +-slope: A and B each see a rising
-* and a falling pass at each sign. The input keeps its slope for 1.5 ns after the edge, so
+* and a falling pass through +v0, one falling pass through -v0 and a rising one through
+* -v1. Two levels of one sign give the gain apart from the preamplifier's input charge,
+* which the held values carry while the pair is driven hard one way or the other. The
+* input keeps its slope for 1.5 ns after the edge, so
 * that the switch is off before it moves, and then goes to the far end of full scale, where
 * the other channel's track starts: each channel's consecutive samples are at opposite ends,
 * and every track starts with the plate a full scale away from the input (the switch's
@@ -24,6 +27,7 @@ Yucta ramp: both channels' front ends sample a piecewise ramp, then step their D
 .param tclk = {1/240e6}
 .param tctl = 0.5n                  ; clock edge to a control line, as in the converter
 .param v0 = 0.68                    ; differential level at a sampling edge
+.param v1 = 0.30                    ; the level of each channel's last sample, for the gain
 .param slope = 0.05e9               ; V/s around a sampling edge
 .param edge = 25p                   ; the clock source's 50% point after its start
 .param full = 0.76                  ; full scale, where the input waits between samples
@@ -59,9 +63,9 @@ vdiff_src diff 0 pwl(
 + {t10 + 2.5n} {-full} {t13 - 1n} {-full} {t13 - 0.5n} {-v0 + d} {t13 + 1.5n} {-v0 - late}
 + {t13 + 2.5n} {full} {t16 - 1n} {full} {t16 - 0.5n} {v0 + d} {t16 + 1.5n} {v0 - late}
 + {t16 + 2.5n} {full} {t19 - 1n} {full} {t19 - 0.5n} {v0 + d} {t19 + 1.5n} {v0 - late}
-+ {t19 + 2.5n} {-full} {t22 - 1n} {-full} {t22 - 0.5n} {-v0 - d} {t22 + 1.5n} {-v0 + late}
-+ {t22 + 2.5n} {-full} {t25 - 1n} {-full} {t25 - 0.5n} {-v0 - d} {t25 + 1.5n} {-v0 + late}
-+ {tstop} {-v0 + late})
++ {t19 + 2.5n} {-full} {t22 - 1n} {-full} {t22 - 0.5n} {-v1 - d} {t22 + 1.5n} {-v1 + late}
++ {t22 + 2.5n} {-full} {t25 - 1n} {-full} {t25 - 0.5n} {-v1 - d} {t25 + 1.5n} {-v1 + late}
++ {tstop} {-v1 + late})
 binp_src inp_src 0 v={vcm} + v(diff)/2
 binn_src inn_src 0 v={vcm} - v(diff)/2
 rinp inp_src vinp 50

@@ -1,8 +1,11 @@
 """Sampling delay and gain of each channel from held samples of a piecewise ramp.
 
 Each sample is taken where the input passes a known level with a known slope. A held
-value is h = g * (level + slope * delay) + offset, so samples on rising and falling
-slopes at two levels give the gain g, the delay and the offset of a channel apart.
+value is h = g * (level + slope * delay) + offset + charge * sign(level): while the
+comparator's preamplifier is on and driven hard one way, its input pair holds a charge
+that depends only on the sign of the residue. Samples on rising and falling slopes at
+two levels of one sign and one of the other give the gain g, the delay, the offset and
+that charge term apart.
 """
 
 import dataclasses
@@ -25,10 +28,13 @@ def solve(levels, slopes, held, dac_steps):
         raise ValueError("levels, slopes and held values differ in length")
     if len(levels) < 3:
         raise ValueError("three samples at least are needed for gain, delay and offset")
-    matrix = np.column_stack([levels, slopes, np.ones_like(levels)])
-    if np.linalg.matrix_rank(matrix) < 3:
-        raise ValueError("the samples need two levels and both slope directions")
-    (gain, gain_delay, offset), *_ = np.linalg.lstsq(matrix, held, rcond=None)
+    columns = [levels, slopes, np.ones_like(levels)]
+    if len(levels) >= 4:
+        columns.append(np.sign(levels))
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError("the samples need both slope directions and enough levels of each sign")
+    (gain, gain_delay, offset, *_), *_ = np.linalg.lstsq(matrix, held, rcond=None)
     steps = np.abs(np.asarray(dac_steps, float))
     if not len(steps) or np.any(steps == 0):
         raise ValueError("a DAC step is missing or zero")
@@ -55,9 +61,9 @@ def full_scale(channel, vref):
     return vref * 511 / 512 * attenuation, 1 / attenuation - 1
 
 
-# the ramp bench's samples: channel, sampling edge, level sign, slope sign
-SAMPLES = [("a", 4, 1, 1), ("a", 10, -1, -1), ("a", 16, 1, -1), ("a", 22, -1, 1),
-           ("b", 7, 1, 1), ("b", 13, -1, -1), ("b", 19, 1, -1), ("b", 25, -1, 1)]
+# the ramp bench's samples: channel, sampling edge, level (+-v0 or -v1), slope sign
+SAMPLES = [("a", 4, "v0", 1), ("a", 10, "-v0", -1), ("a", 16, "v0", -1), ("a", 22, "-v1", 1),
+           ("b", 7, "v0", 1), ("b", 13, "-v0", -1), ("b", 19, "v0", -1), ("b", 25, "-v1", 1)]
 
 
 def read_log(path):
@@ -70,15 +76,15 @@ def read_log(path):
 
 
 def deck_parameters(deck):
-    """The level and slope that the deck's input passes at each sampling edge."""
+    """The levels and the slope that the deck's input passes at the sampling edges."""
     import re
-    found = dict(re.findall(r"(?m)^\.param (v0|slope) = ([-+\d.e]+)", deck.read_text()))
-    if set(found) != {"v0", "slope"}:
-        raise ValueError(f"{deck} sets no v0 or slope")
-    return float(found["v0"]), float(found["slope"])
+    found = dict(re.findall(r"(?m)^\.param (v0|v1|slope) = ([-+\d.e]+)", deck.read_text()))
+    if set(found) != {"v0", "v1", "slope"}:
+        raise ValueError(f"{deck} does not set v0, v1 and slope")
+    return {"v0": float(found["v0"]), "-v0": -float(found["v0"]), "-v1": -float(found["v1"])}, float(found["slope"])
 
 
-def bench_figures(values, vref, level, slope):
+def bench_figures(values, vref, levels, slope):
     """Skew, gain mismatch, stress and full scale from the ramp bench's measures."""
     channels = {}
     for name in ("a", "b"):
@@ -88,7 +94,7 @@ def bench_figures(values, vref, level, slope):
             steps = [values[f"step_{name}{edge}"] - values[f"held_{name}{edge}"] for _, edge, _, _ in rows]
         except KeyError as missing:
             raise ValueError(f"the log has no measure {missing}") from None
-        channels[name] = solve([level * sign for _, _, sign, _ in rows],
+        channels[name] = solve([levels[level] for _, _, level, _ in rows],
                                [slope * direction for _, _, _, direction in rows], held, steps)
     stress = [value for name, value in values.items() if name.startswith("stress_")]
     junction = [value for name, value in values.items() if name.startswith("junction_")]
@@ -114,8 +120,8 @@ def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: python3 -m measure.ramp FOLDER VREF")
     folder = Path(argv[1])
-    level, slope = deck_parameters(folder / "run.sp")
-    for name, value in bench_figures(read_log(folder / "run.log"), float(argv[2]), level, slope).items():
+    levels, slope = deck_parameters(folder / "run.sp")
+    for name, value in bench_figures(read_log(folder / "run.log"), float(argv[2]), levels, slope).items():
         print(f"{name} = {value:.6g}")
 
 

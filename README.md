@@ -78,13 +78,13 @@ Every bench is a plain ngspice deck or a Python command that writes its own deck
 |---|---|---|
 | convert | the whole converter with the sequencer on a slow ramp inside +-0.70 V, eight valid words (460 ns) | fit_error_lsb, stream_errors, power_mw |
 | levels | 16 DC levels from -0.70 to +0.70 V, each its own run of the whole converter to channel B's first word (155 ns), four runs at a time | code_error_lsb |
-| ramp | both channels' front ends, DACs, drivers and comparators (the converter's own cells) sampling a piecewise ramp, each sample followed by a step of the C8 halves | skew_ps, gain_mismatch_pct, stress_v, forward_v, fullscale_v, cp_share |
+| ramp | both channels' front ends, DACs, drivers and comparators (the converter's own cells) sampling a piecewise ramp, each sample followed by a step of the C8 halves (119 ns) | skew_ps, gain_mismatch_pct, stress_v, forward_v, fullscale_v, cp_share |
 | trim | the tester's offset search on the whole converter in one continuous ngspice session, then the same search again with the trim codes applied | offset_lsb |
 | switch, phases, comparator, dac | block benches used while designing; no row reads them | |
 
 The convert bench judges each word against lines fitted to the other seven words, with one slope for both channels and an intercept per channel, so that one wrong word shows its whole error. The levels bench fits a line to each channel's 16 codes. The first valid word of each channel is its code for a level.
 
-The ramp bench samples, on each of channel A's edges 4, 10, 16 and 22 and channel B's edges 7, 13, 19 and 25, an input that passes +-0.70 V with a slope of +-0.1 V/ns. Each channel sees a rising and a falling pass at each sign, so each held value gives the channel's gain, sampling delay and offset apart, and skew is the difference of the two delays. The C8 step after each hold gives the DAC's reach and the top-plate parasitic, so gain mismatch covers sampling and DAC together. Each channel's consecutive samples lie at opposite ends of full scale and the input waits at the far end when track starts, which is the switch's worst case for voltage stress. Behavioural sources sense the voltage across every device of the four switches (`benches/stress.inc`, written by `benches/make_stress.py` from the switch's netlist).
+The ramp bench samples on channel A's edges 4, 10, 16 and 22 and channel B's edges 7, 13, 19 and 25, each after two cycles of track. At each edge the input passes a known level with a slope of +-0.05 V/ns: +0.68 V rising, -0.68 V falling, +0.68 V falling and -0.30 V rising. The held values give each channel's gain, sampling delay and offset apart, and skew is the difference of the two delays. While the held residue drives the preamplifier hard one way, its input pair holds a charge that depends only on the residue's sign. The two negative levels keep that charge out of the gain, and the two passes through +0.68 V keep it out of the delay. The C8 step after each hold gives the DAC's reach and the top-plate parasitic, so gain mismatch covers sampling and DAC together. The input keeps its slope for 1.5 ns after each edge and then moves to the far end of full scale, where it waits when the other channel's track starts, so each channel's consecutive samples lie at opposite ends and every track starts with the plate far from the input, the switch's worst case for voltage stress. Behavioural sources sense the voltage across every device of the four switches (`benches/stress.inc`, written by `benches/make_stress.py` from the switch's netlist).
 
 The trim bench follows the tester. It searches once at 1.2 V and 27 C on the corner's process and mismatch sample: a coarse conversion at zero input places each channel's step from 511 to 512 within one LSB, and three bisection steps take it to 1/8 LSB, with the input moved for each channel as soon as its word is out. The trim codes round the difference of the two offsets. A second session, at the corner's own supply and temperature with the codes on the offset pins, repeats the search, and offset_lsb is the offset left between the channels. Drift of offset after the tester's trim is therefore part of the figure.
 

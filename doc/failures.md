@@ -56,9 +56,26 @@ hold, and a small capacitor damps trk. The overshoot in hold is gone; the dip be
 sampling edge is -48 mV, which still puts 1.368 V on the turn-off stack's PMOS at tt,
 vdd = 1.32 V (ramp bench). Open.
 
-**Phases bench did not start at ss_1v08_m40c** ('timestep too small' at the operating
-point). Cause: the top plates float while the switches are off. Fix: the block bench
-sets `rshunt=1e12` (a time constant of about a second on 1 pF).
+**Filtering the turn-off stack's PMOS.** Four versions of the switch tried to take
+the trkb dip off the stack's PMOS (switch bench, tt, vdd = 1.32 V; the present switch
+gives 1.370 V and 0.104 V forward bias there). An RC on its gate gave 1.407 V and
+0.195 V, because the PMOS turned on 500 ps late at track start, the middle node rose
+late and the boot capacitor alone filled the gate, pulling its top to 1.16 V. A well
+switch for the charging and gate PMOS added to that gave 1.409 V (with a top only
+0.1 V below vdda neither device of the pair turns on, so the well floats). A weaker
+filtered PMOS with a cascode above the lower stack device gave 1.425 V, and the same
+with the PMOS at 2/0.13 um 1.378 V. Cause: the stack's lower NMOS also sees vdda less
+the dip, and every device with its gate on trk or trkb and its source on the other rail
+sees about 1.32 V or more, since vdda itself reaches 1.3203 V and trk and trkb overshoot
+their rails. None of the versions was kept. Open: the limit needs trk and trkb held
+within their rails, and the PMOS filtered on its turn-off only.
+
+**No operating point at ss_1v08_m40c** ('timestep too small' at the operating point),
+first in the phases bench and then in every whole-converter run at ss (convert and all
+16 levels). Cause: the top plates float while the switches are off. Fix: those decks set
+`rshunt=1e12`, a time constant of about a second on 1 pF. Set for every bench instead,
+it made the ramp bench's operating point fail at tt, so the ramp bench, which converges
+at every corner without it, does not set it.
 
 **First conversion after reset.** The convert bench read channel A's first word
 about 3 LSB below the line through the other seven, which left fit_error_lsb at 3.95.
