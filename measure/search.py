@@ -24,6 +24,7 @@ class StepSearch:
         self.lsb, self.steps, self.shifts_left = lsb, steps, max_shifts
         self.phase, self.pending = "coarse", 0.0
         self.low = self.high = None
+        self.shifted = 0
         self.conversions = 0
 
     @property
@@ -58,12 +59,19 @@ class StepSearch:
                 self.pending = self.start_high if self.moved_low else self.start_low
         elif self.phase == "edge":
             at_high = self.pending == self.start_high
+            direction = 1 if at_high else -1
             if at_high == above:
+                self.phase = "done"
+            elif self.shifted == -direction:
+                # The edge answered both ways from the two brackets that share it, so the
+                # step lies at the edge, within what the channel's history moves it.
+                self.low = self.high = self.pending
                 self.phase = "done"
             elif not self.shifts_left:
                 raise SearchError("the step is not within the searched range")
             else:
                 self.shifts_left -= 1
+                self.shifted = direction
                 self._bracket(self.start_high if at_high else self.start_low - self.lsb)
         else:
             raise SearchError("the search has finished")

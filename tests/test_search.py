@@ -75,3 +75,17 @@ def test_unfinished_search_has_no_answer():
     finder.record(512)
     with pytest.raises(search.SearchError):
         finder.step_volts
+
+
+def test_step_at_a_bracket_edge_with_history():
+    """At the step itself the word depends on the previous conversion, as on transistors."""
+    last = [512]
+
+    def convert(volts):
+        if abs(volts) < 1e-9:
+            last[0] = 1023 - last[0]          # 512 after 511, and 511 after 512
+            return last[0] if last[0] in (511, 512) else 511
+        return math.floor(volts / LSB + 512)
+    finder = run(convert)
+    assert abs(finder.step_volts) <= LSB / 8
+    assert finder.conversions <= 10

@@ -100,6 +100,13 @@ block that runs the analysis simulates twice in batch mode. Fix: the analysis ru
 from the control block only, and the post script forms power_mw from the two average
 currents.
 
+**Offset search that never finished.** At ss_1v08_m40c the trim bench stopped after ten
+conversions a channel. Cause: channel A's step lay at 0 V, the edge of its first bracket,
+and the word at exactly 0 V was 512 after reset and 511 later in the session, so the
+search found the step outside each bracket in turn and moved between the two. Fix: when
+an edge answers both ways from the two brackets that share it, the search ends there;
+`tests/test_search.py` has such a channel.
+
 ## Comparator
 
 **Small inputs decided like the previous decision.** At tt, inputs of 0.25 LSB were
