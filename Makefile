@@ -4,7 +4,7 @@ PYTHON ?= python3
 COSIM := build/cosim/yucta_cosim.so
 RTL := rtl/yucta_cosim.v rtl/sar_channel.sv rtl/sequencer.sv
 
-.PHONY: all cosim test signoff convert clean
+.PHONY: all cosim test convert clean
 
 all: cosim
 
@@ -24,7 +24,8 @@ test: cosim
 
 # the whole converter on a ramp at typical, printing its words
 convert: cosim
-	signoff sim signoff/yucta.toml convert --corner tt_1v20_27c
+	signoff sim signoff/yucta.toml convert --corner tt_1v20_27c --out build/convert
+	cat build/convert/spec/convert/tt_1v20_27c/post.log
 
 clean:
 	rm -rf build

@@ -13,7 +13,44 @@ Yucta is a two-channel time-interleaved 10-bit SAR ADC on IHP SG13G2 for the vid
 
 ## Results
 
-RESULTS
+All figures come from the schematic (every analog block as transistors, the sequencer in Verilator inside ngspice) in the sign-off run that CI makes, here the run of commit 81b2e8d on a clean clone on 2026-12-19. Nothing is drawn or extracted yet, and the real-number model is not built, so the rows that need them are open.
+
+| figure | value | limit | source | run |
+|---|---|---|---|---|
+| word error against the fitted lines, tt | 0.00 LSB | 2 LSB | schematic | convert, tt_1v20_27c |
+| word error against the fitted lines, worst corner | 0.41 LSB | 3 LSB | schematic | convert, ff_1v32_105c |
+| stream errors (missing, repeated, out of order or off grid) | 0 | 0 | schematic | convert, all three corners |
+| power, analog supply and reference, 20 MS/s | 0.270 mW | 1.0 mW | schematic | convert, tt_1v20_27c |
+| code error against the line of 16 levels, tt | 0.46 LSB | 2 LSB | schematic | levels, tt_1v20_27c |
+| code error against the line of 16 levels, worst corner | 0.46 LSB | 3 LSB | schematic | levels, tt_1v20_27c (ss 0.45, ff 0.44) |
+| inter-channel skew, nominal | 0.035 ps | 15 ps (stretch 5 ps) | schematic | ramp, ss_1v08_m40c |
+| inter-channel skew, 8 mismatch samples | 3.34 ps | 15 ps | schematic | ramp, tt_1v20_27c, sample 7 |
+| gain mismatch, nominal | 0.0010% | 0.2% | schematic | ramp, ss_1v08_m40c |
+| gain mismatch, 8 mismatch samples | 0.158% | 0.2% | schematic | ramp, tt_1v20_27c, sample 4 |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| in the switches at vdd = 1.32 V | 1.375 V (not met) | 1.32 V | schematic | ramp, ss_1v08_m40c at 1.32 V (tt 1.367, ff 1.360) |
+| largest forward junction bias in the switches | 0.113 V (not met) | reverse-biased | schematic | ramp, ss_1v08_m40c (printed as forward_v, no row) |
+| inter-channel offset after search and trim, nominal | 0.125 LSB | 1 LSB | schematic | trim, ss_1v08_m40c (tt and ff 0.000) |
+| inter-channel offset after search and trim, 4 mismatch samples | 0.625 LSB | 1 LSB | schematic | trim, tt_1v20_27c, sample 4 (others 0.375, 0.125, 0.375) |
+| model SNDR, -1 dBFS near 5.9 MHz | not built | 53 dB (stretch 57 dB) | model | |
+| model against transistor codes, 16 levels | not built | 2 LSB | model | |
+| DAC full scale, differential | +-0.744 V (ff) to +-0.758 V (ss) | | schematic | ramp, all three corners |
+| top-plate parasitic as a share of C_total | 5.4% (ss) to 7.3% (ff) | 4.5% budget | schematic | ramp, all three corners |
+
+The sign-off run ends SIGNOFF OPEN: every row that ran is met except switch_stress, and the rows of the model, the sequencer's bench and its flow wait for those parts (`signoff/pending`). signoff also noted that the ramp bench's operating point converged only through ngspice's transient fallback, so a node may start unsettled. The first sample of that bench is taken 17 ns into the run.
+
+The block benches are not part of sign-off. Their figures below come from `signoff sim signoff/yucta.toml BENCH --corner CORNER` runs made while designing, on the blocks as committed (schematic).
+
+| figure | value | bench, corner |
+|---|---|---|
+| preamplifier tail drain voltage | 0.194 V (at least 0.1 V asked) | comparator, ss_1v08_m40c |
+| comparator decision, strobe to SR latch, 0.25 LSB input | 953 ps (1.18 ns budget) | comparator, ss_1v08_m40c |
+| preamplifier gain | 5.4 (ff) to 6.7 (ss) | comparator, all three corners |
+| preamplifier input noise, .noise estimate | 180 to 264 uV rms (0.37 mV budget) | comparator, all three corners |
+| switch on-resistance, 1.03 V input | 124 ohm (150 ohm budget) | switch, ss_1v08_m40c |
+| clock to trkb, each channel | 103 ps (ff) to 203 ps (ss) | phases, all three corners |
+| hold phase after trkb (non-overlap) | 423 ps (ff) to 748 ps (ss) | phases, all three corners |
+
+The offset is measured at each corner's own supply and temperature with the codes that the search found at 1.2 V and 27 C, so its drift after the tester's trim is included. The levels and convert stimuli stay inside +-0.70 V, within the DAC's full scale at every corner. The top-plate parasitic is over its 4.5% budget at every corner, which makes full scale about 0.01 V smaller than planned (see `doc/failures.md`).
 
 ## Running it
 
@@ -87,6 +124,21 @@ The convert bench judges each word against lines fitted to the other seven words
 The ramp bench samples on channel A's edges 4, 10, 16 and 22 and channel B's edges 7, 13, 19 and 25, each after two cycles of track. At each edge the input passes a known level with a slope of +-0.05 V/ns: +0.68 V rising, -0.68 V falling, +0.68 V falling and -0.30 V rising. The held values give each channel's gain, sampling delay and offset apart, and skew is the difference of the two delays. While the held residue drives the preamplifier hard one way, its input pair holds a charge that depends only on the residue's sign. The two negative levels keep that charge out of the gain, and the two passes through +0.68 V keep it out of the delay. The C8 step after each hold gives the DAC's reach and the top-plate parasitic, so gain mismatch covers sampling and DAC together. The input keeps its slope for 1.5 ns after each edge and then moves to the far end of full scale, where it waits when the other channel's track starts, so each channel's consecutive samples lie at opposite ends and every track starts with the plate far from the input, the switch's worst case for voltage stress. Behavioural sources sense the voltage across every device of the four switches (`benches/stress.inc`, written by `benches/make_stress.py` from the switch's netlist).
 
 The trim bench follows the tester. It searches once at 1.2 V and 27 C on the corner's process and mismatch sample: a coarse conversion at zero input places each channel's step from 511 to 512 within one LSB, and three bisection steps take it to 1/8 LSB, with the input moved for each channel as soon as its word is out. The trim codes round the difference of the two offsets. A second session, at the corner's own supply and temperature with the codes on the offset pins, repeats the search, and offset_lsb is the offset left between the channels. Drift of offset after the tester's trim is therefore part of the figure.
+
+## Simulation time
+
+The whole converter simulates at about 1.5 s per simulated ns on one core: convert at tt took 683 s for 460 ns (a `signoff sim` run of the convert bench on an otherwise quiet machine), and the 16 levels runs of 155 ns took 4045 to 4203 CPU seconds per corner in CI (1.6 to 1.7 s/ns). The architecture's budget assumed 0.75 s/ns. XSPICE devices in a deck make ngspice cut its timestep tolerance trtol to 1, and the configuration sets it back (`xtrtol=7`), which made convert 1.5 times faster with the same words.
+
+In CI on 8 cores the sign-off run took 78 minutes and 518 core-minutes (the `time` of `.ci/run`), against about 32 minutes and 250 core-minutes in the architecture's budget. Per bench, from the same run (`python3 benches/cpu_report.py`, which `.ci/run` prints):
+
+| bench | ngspice runs | core-minutes |
+|---|---|---|
+| convert | 3 | 81.2 (elapsed) |
+| levels | 3 commands, 48 runs | 206.6 |
+| ramp | 14 | 105.7 (elapsed) |
+| trim | 7 commands, 14 sessions | 222.2 |
+
+Levels and trim count the CPU time of their ngspice runs. Convert and ramp count ngspice's elapsed time, and CI ran about twice as many processes as cores, so those two read about twice their CPU time. The trim bench is the longest: a search whose step lies at the edge of its first bracket takes up to nine conversions a channel, and each run holds two sessions.
 
 ## Repository
 

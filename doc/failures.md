@@ -24,24 +24,24 @@ circuit would.
 gate to middle node at turn-off (tt, vdd = 1.32 V, switch bench). Cause: the turn-off
 NMOS pulled the middle node down while the gate was still held at vin plus the boost
 through the strong gate PMOS. Fix: the bottom-plate pull-down was made dominant and
-the turn-off NMOS weak (2/0.5 um), so the gate falls with the bottom plate; 1.15 V.
+the turn-off NMOS weak (2/0.5 um), so the gate falls with the bottom plate (1.15 V).
 
 **Gate to bottom plate at turn-off.** 1.53 to 1.56 V. Cause: the bottom plate fell
 faster than the gate could follow through a 4 um gate PMOS. Fix: gate PMOS to 8 um and
-the bottom-plate pull-down slowed to 4/0.25 um; about 1.35 V.
+the bottom-plate pull-down slowed to 4/0.25 um, which gave about 1.35 V.
 
 **Bottom plate below ground at track start.** The boot capacitor's bottom plate fell
 to -0.33 V, then -0.155 V, forward-biasing its junctions. Cause: the gate charged from
 the boot capacitor while the bottom plate floated. Fix: an rppd-delayed device (62 kOhm
 with a small capacitor, 4/0.13 um) holds the bottom plate at ground for about 1 ns after
-track starts, so the gate charges to vdda before the boost follows; the sag is gone.
+track starts, so the gate charges to vdda before the boost follows. The sag is gone.
 
 **Whole front end over the voltage rule.** The ramp bench, with each channel's
 consecutive samples at opposite ends of full scale, read stress_v 1.465 V and
 forward_v 0.221 V at tt, vdd = 1.32 V with the first cut, and 1.39 to 1.40 V and 0.09
 to 0.11 V at the three corners after the fixes above. Cause: trkb from the phase
 generator dips to -0.09 V before each sampling edge and rises to 1.39 V on the clock's
-falling edge in hold, when one 1 um PMOS holds it; and the boot capacitor's top sits
+falling edge in hold, when one 1 um PMOS holds it. Also, the boot capacitor's top sits
 below vdda while the bottom plate is held, forward-biasing the charging PMOS's vdda-side
 junction against its well.
 
@@ -52,13 +52,13 @@ Weakening both pull-ups of the select NAND (1u/1u) let its output swing to 1.58 
 -0.21 V instead, and an NMOS keeper on trkb fought the window PMOS at start-up (300 uA).
 Fix: the window NAND's gated device moved to the ground end of its stack, only the
 clocked pull-up of the select NAND weakened (2u/0.5u), a 1 um PMOS keeper holds trkb in
-hold, and a small capacitor damps trk. The overshoot in hold is gone; the dip before the
+hold, and a small capacitor damps trk. The overshoot in hold is gone, but the dip before the
 sampling edge is -48 mV, which still puts 1.368 V on the turn-off stack's PMOS at tt,
 vdd = 1.32 V (ramp bench). Open.
 
 **Filtering the turn-off stack's PMOS.** Four versions of the switch tried to take
-the trkb dip off the stack's PMOS (switch bench, tt, vdd = 1.32 V; the present switch
-gives 1.370 V and 0.104 V forward bias there). An RC on its gate gave 1.407 V and
+the trkb dip off the stack's PMOS (switch bench, tt, vdd = 1.32 V, where the present switch
+gives 1.370 V and 0.104 V forward bias). An RC on its gate gave 1.407 V and
 0.195 V, because the PMOS turned on 500 ps late at track start, the middle node rose
 late and the boot capacitor alone filled the gate, pulling its top to 1.16 V. A well
 switch for the charging and gate PMOS added to that gave 1.409 V (with a top only
@@ -81,18 +81,18 @@ at every corner without it, does not set it.
 about 3 LSB below the line through the other seven, which left fit_error_lsb at 3.95.
 Cause: the sequencer left reset with channel A in track, so the first track began
 before the boot capacitors had ever been charged in hold. Fix: both channels leave
-reset in hold; channel A's first track starts on the first clock edge.
+reset in hold, and channel A's first track starts on the first clock edge.
 
 ## Benches
 
 **Skew and gain floor at ss.** With identical channels the ramp bench read 3.5 ps of
 skew and 0.072% of gain mismatch at ss_1v08_m40c (0.014 ps and 0.0003% at tt). Cause:
 the input left its slope 0.5 ns after each sampling edge with a full-scale step, and
-only after channel B's samples (A's next sample has the other sign); at ss the switch
+only after channel B's samples (A's next sample has the other sign). At ss the switch
 was not yet off, so the step reached B's held values and not A's. Fix: the input keeps
 its slope for 1.5 ns after each edge before it moves, and each track starts one cycle
 after the other channel's sampling edge, so the input still waits at the far end when
-track starts; the floor at ss is now 0.016 ps and 0.0001%.
+track starts. The floor at ss is now 0.016 ps and 0.0001%.
 
 **Measures run twice.** The convert bench took twice as long as expected and its
 power measure failed the second time. Cause: a deck with both `.tran` and a `.control`
@@ -104,7 +104,7 @@ currents.
 conversions a channel. Cause: channel A's step lay at 0 V, the edge of its first bracket,
 and the word at exactly 0 V was 512 after reset and 511 later in the session, so the
 search found the step outside each bracket in turn and moved between the two. Fix: when
-an edge answers both ways from the two brackets that share it, the search ends there;
+an edge answers both ways from the two brackets that share it, the search ends there, and
 `tests/test_search.py` has such a channel.
 
 ## Comparator
@@ -130,6 +130,6 @@ scaled down bit by bit, giving 1.86 ns to 0.1 LSB.
 **Top-plate parasitic over budget.** The dac bench read Cp at 4.52% of C_total at tt
 and 5.11% at ff_1v32_105c against the 4.5% budget, with stand-ins for the switch and
 the preamplifier. Cause: about 25 fF of estimated wire, 6 fF of switch and 18 fF of the
-preamplifier pair; at ff the capacitors are 10% smaller while device capacitance is not.
+preamplifier pair. At ff the capacitors are 10% smaller while device capacitance is not.
 Full scale at ff is then +-0.760 V, at the edge of the +-0.76 V that the stimuli assume.
 Not fixed yet: the ramp bench measures the full scale with the real blocks.
