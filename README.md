@@ -138,6 +138,8 @@ In CI on 8 cores the sign-off run took 78 minutes and 518 core-minutes (the `tim
 | ramp | 14 | 105.7 (elapsed) |
 | trim | 7 commands, 14 sessions | 222.2 |
 
+A second CI run, of commit eeb6286 on a clean clone on 2026-12-20, printed the same figures in every row and took 110 minutes and 706 core-minutes: convert 109.5, levels 273.7, ramp 139.0 and trim 313.9 core-minutes, about a third more on every bench with the same decks, so the machine's speed varies by that much between runs.
+
 Levels and trim count the CPU time of their ngspice runs. Convert and ramp count ngspice's elapsed time, and CI ran about twice as many processes as cores, so those two read about twice their CPU time. The trim bench is the longest: a search whose step lies at the edge of its first bracket takes up to nine conversions a channel, and each run holds two sessions.
 
 ## Repository
