@@ -53,8 +53,6 @@ class Session:
         return text
 
     def run_to(self, time):
-        # In pipe mode ngspice may report the stop as 'Too many iterations without
-        # convergence'; that line alone is not taken as a failure.
         self.command("delete all")
         self.command(f"stop when time > {time:.6e}")
         self.command("resume" if self.started else f"tran 20p {(24 * MAX_CONVERSIONS + 40) * CLOCK:.4e}")

@@ -11,7 +11,9 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-# lines of an ngspice log that void its run
+# lines of an ngspice log that void its run. 'Too many iterations without convergence'
+# is not one of them: in pipe mode ngspice prints it when the first 'stop when' halts
+# the tran command (trim logs), and each later stop is printed without it.
 FAILED = re.compile(r"(?m)^\s*(error|fatal)\b|^Error|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"could not find|unknown subckt|Unable to open", re.I)
 

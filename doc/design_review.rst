@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and
-again later with cases worked from the plan and the specification. Each finding below
-was fixed in the plan or the design, and the last column names the bench, test or run
-that covers it. Findings C1 to C4 come from the second review.
+Findings R1 to R9 come from a review of the plan before design work, and C1 to C4
+from a second review that worked cases from the plan and the specification without
+simulating. The figures in the failing-case column are those reviews' estimates, not
+simulation results. The fix column says what the design and its benches do, or, for a part not built yet,
+what its plan holds. The last column names the bench or test that covers each finding
+and says where that bench still misses or is not built; those items stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +27,7 @@ that covers it. Findings C1 to C4 come from the second review.
      - Counting every terminal pair fails on the boosted gate against the grounded bulk, and a single cascode on the gate pull-down sees Vin + Vth (about 1.45 V).
      - high
      - Only \|Vgs\|, \|Vgd\| and \|Vds\| count, with junctions reverse-biased. The turn-off path is two NMOS in series with the middle held at vdda during track; the gate PMOS sits in a well on the boot capacitor's top; no clock doubler.
-     - ramp ``stress_v`` and ``forward_v`` at vdd = 1.32 V at every corner (generated measures over every device of the four switches).
+     - ramp ``stress_v`` and ``forward_v`` at vdd = 1.32 V at every corner (generated measures over every device of the four switches). Both still miss on the schematic (1.375 V worst, about 0.1 V forward); switch_stress is listed in ``signoff/pending``.
    * - R3
      - The CPU budget did not close, and a levels command of 16 sequential runs passed the default 30-minute run limit.
      - high
@@ -48,7 +51,7 @@ that covers it. Findings C1 to C4 come from the second review.
    * - R7
      - One conversion per search point on the noisy model can round to the wrong trim code.
      - medium
-     - The model averages 64 conversions per search point.
+     - The model, when built, averages 64 conversions per search point (not built yet, listed in ``signoff/pending``).
      - ``tests/test_search.py`` runs the search on a noisy synthetic channel with and without averaging.
    * - R8
      - The NMOS preamplifier had almost no tail headroom at ss, -40 C, 1.08 V with inputs at 0.6 V.
@@ -79,4 +82,4 @@ that covers it. Findings C1 to C4 come from the second review.
      - After a full-scale change the boot capacitor drives the gate towards 2.2 V while the plate still holds the old sample near 0.27 V, which the gradual ramp never showed.
      - high
      - Each channel's consecutive samples in the ramp bench lie at opposite ends, with the input at the far end when track starts; the switch's gate edge is slowed.
-     - ramp ``stress_v`` at vdd = 1.32 V at every corner.
+     - ramp ``stress_v`` at vdd = 1.32 V at every corner; it still misses (1.375 V worst on the schematic) and is listed in ``signoff/pending``.

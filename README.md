@@ -13,7 +13,7 @@ Yucta is a two-channel time-interleaved 10-bit SAR ADC on IHP SG13G2 for the vid
 
 ## Results
 
-All figures come from the schematic (every analog block as transistors, the sequencer in Verilator inside ngspice) in the sign-off run that CI makes, here the run of commit 81b2e8d on a clean clone on 2026-12-19. Nothing is drawn or extracted yet, and the real-number model is not built, so the rows that need them are open.
+All figures come from the schematic (every analog block as transistors, the sequencer in Verilator inside ngspice) in the sign-off run that CI makes, here the run of commit 81b2e8d on a clean clone on 2026-12-19; the run of commit eeb6286 on 2026-12-20 printed the same figures. Nothing is drawn or extracted yet, and the real-number model is not built, so the rows that need them are open.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
@@ -127,20 +127,20 @@ The trim bench follows the tester. It searches once at 1.2 V and 27 C on the cor
 
 ## Simulation time
 
-The whole converter simulates at about 1.5 s per simulated ns on one core: convert at tt took 683 s for 460 ns (a `signoff sim` run of the convert bench on an otherwise quiet machine), and the 16 levels runs of 155 ns took 4045 to 4203 CPU seconds per corner in CI (1.6 to 1.7 s/ns). The architecture's budget assumed 0.75 s/ns. XSPICE devices in a deck make ngspice cut its timestep tolerance trtol to 1, and the configuration sets it back (`xtrtol=7`), which made convert 1.5 times faster with the same words.
+The whole converter simulates at 1.5 to 2.2 s per simulated ns on one core, against the 0.75 s/ns that the architecture's budget assumed. Convert at tt took 683 s, and 817 s in a later run, for 460 ns of ngspice elapsed time (`signoff sim` runs of the convert bench on an otherwise quiet machine, the second one `make convert` at commit eeb6286). In CI, the 16 levels runs of 155 ns took 4045 to 4203 CPU seconds per corner in the run of 81b2e8d (1.6 to 1.7 s/ns) and 5374 to 5554 in the run of eeb6286 (2.2 s/ns). XSPICE devices in a deck make ngspice cut its timestep tolerance trtol to 1, and the configuration sets it back (`xtrtol=7`), which made convert 1.5 times faster with the same words.
 
-In CI on 8 cores the sign-off run took 78 minutes and 518 core-minutes (the `time` of `.ci/run`), against about 32 minutes and 250 core-minutes in the architecture's budget. Per bench, from the same run (`python3 benches/cpu_report.py`, which `.ci/run` prints):
+Two CI runs on clean clones, 8 cores, gave these times (the `time` of `.ci/run`, and per bench `python3 benches/cpu_report.py`, which `.ci/run` prints). The architecture's budget is about 32 minutes and 250 core-minutes.
 
-| bench | ngspice runs | core-minutes |
+| | run of 81b2e8d, 2026-12-19 | run of eeb6286, 2026-12-20 |
 |---|---|---|
-| convert | 3 | 81.2 (elapsed) |
-| levels | 3 commands, 48 runs | 206.6 |
-| ramp | 14 | 105.7 (elapsed) |
-| trim | 7 commands, 14 sessions | 222.2 |
+| wall time of `.ci/run` | 78 min | 110 min |
+| user CPU time of `.ci/run` | 518 core-min | 706 core-min |
+| convert, 3 decks, ngspice elapsed | 81.2 min | 109.5 min |
+| levels, 3 commands of 16 runs, CPU | 206.6 min | 273.7 min |
+| ramp, 14 decks, ngspice elapsed | 105.7 min | 139.0 min |
+| trim, 7 commands of 2 sessions, CPU | 222.2 min | 313.9 min |
 
-A second CI run, of commit eeb6286 on a clean clone on 2026-12-20, printed the same figures in every row and took 110 minutes and 706 core-minutes: convert 109.5, levels 273.7, ramp 139.0 and trim 313.9 core-minutes, about a third more on every bench with the same decks, so the machine's speed varies by that much between runs.
-
-Levels and trim count the CPU time of their ngspice runs. Convert and ramp count ngspice's elapsed time, and CI ran about twice as many processes as cores, so those two read about twice their CPU time. The trim bench is the longest: a search whose step lies at the edge of its first bracket takes up to nine conversions a channel, and each run holds two sessions.
+Both runs printed the same figures in every row. The second took about a third more on every bench with the same decks and the same numbers of runs; the cause was not looked into. ngspice's batch log gives wall time only (its 'Total analysis time' is wall time as well), so convert and ramp read elapsed time, which is more than their CPU time when CI runs more processes than cores: convert at tt read 2231 s in the second CI run against 817 s alone. Levels and trim count the CPU time of their ngspice runs. The trim bench is the longest: a search whose step lies at the edge of its first bracket takes up to nine conversions a channel, and each run holds two sessions.
 
 ## Repository
 

@@ -1,7 +1,9 @@
 # Design failures
 
-Each entry says what failed, why, and what fixed it. Figures come from the schematic
-unless an entry says otherwise.
+Each entry says what failed, why, and what fixed it. Every figure comes from the
+schematic, in `signoff sim signoff/yucta.toml BENCH --corner CORNER` runs made while
+designing, not from a CI run. An entry names the bench and corner where they were
+written down at the time, and says 'bench not recorded' where they were not.
 
 ## Sequencer in ngspice
 
@@ -26,12 +28,12 @@ NMOS pulled the middle node down while the gate was still held at vin plus the b
 through the strong gate PMOS. Fix: the bottom-plate pull-down was made dominant and
 the turn-off NMOS weak (2/0.5 um), so the gate falls with the bottom plate (1.15 V).
 
-**Gate to bottom plate at turn-off.** 1.53 to 1.56 V. Cause: the bottom plate fell
+**Gate to bottom plate at turn-off.** 1.53 to 1.56 V (bench not recorded). Cause: the bottom plate fell
 faster than the gate could follow through a 4 um gate PMOS. Fix: gate PMOS to 8 um and
 the bottom-plate pull-down slowed to 4/0.25 um, which gave about 1.35 V.
 
 **Bottom plate below ground at track start.** The boot capacitor's bottom plate fell
-to -0.33 V, then -0.155 V, forward-biasing its junctions. Cause: the gate charged from
+to -0.33 V, then -0.155 V, forward-biasing its junctions (bench not recorded). Cause: the gate charged from
 the boot capacitor while the bottom plate floated. Fix: an rppd-delayed device (62 kOhm
 with a small capacitor, 4/0.13 um) holds the bottom plate at ground for about 1 ns after
 track starts, so the gate charges to vdda before the boost follows. The sag is gone.
@@ -49,7 +51,8 @@ junction against its well.
 output and a strong clocked pull-up on the select NAND's output, each clock edge kicked
 trkb: -0.09 V before every sampling edge and 1.39 V on the clock's falling edge in hold.
 Weakening both pull-ups of the select NAND (1u/1u) let its output swing to 1.58 V and
--0.21 V instead, and an NMOS keeper on trkb fought the window PMOS at start-up (300 uA).
+-0.21 V instead, and an NMOS keeper on trkb fought the window PMOS at start-up (300 uA;
+bench not recorded).
 Fix: the window NAND's gated device moved to the ground end of its stack, only the
 clocked pull-up of the select NAND weakened (2u/0.5u), a 1 um PMOS keeper holds trkb in
 hold, and a small capacitor damps trk. The overshoot in hold is gone, but the dip before the
@@ -92,7 +95,9 @@ only after channel B's samples (A's next sample has the other sign). At ss the s
 was not yet off, so the step reached B's held values and not A's. Fix: the input keeps
 its slope for 1.5 ns after each edge before it moves, and each track starts one cycle
 after the other channel's sampling edge, so the input still waits at the far end when
-track starts. The floor at ss is now 0.016 ps and 0.0001%.
+track starts. The floor at ss then read 0.016 ps and 0.0001% (ramp bench). After the
+later changes to the phase generator and the switch, the sign-off run of commit 81b2e8d
+reads 0.035 ps and 0.0010% there.
 
 **Measures run twice.** The convert bench took twice as long as expected and its
 power measure failed the second time. Cause: a deck with both `.tran` and a `.control`
@@ -109,21 +114,21 @@ an edge answers both ways from the two brackets that share it, the search ends t
 
 ## Comparator
 
-**Small inputs decided like the previous decision.** At tt, inputs of 0.25 LSB were
+**Small inputs decided like the previous decision.** At tt (bench not recorded), inputs of 0.25 LSB were
 decided wrongly in both directions. Cause: the NAND SR latch loaded the StrongARM's
 nodes directly, and a NAND input's capacitance depends on its held state, which gave
 more than 2 mV of hysteresis at the latch input. Fix: matched two-inverter buffers
 inside strongarm_latch, in the same state at the start of every decision.
 
-**Slow decision at ss_1v08_m40c** (1.00 to 1.08 ns against 1.2 ns). Cause: the
+**Slow decision at ss_1v08_m40c** (1.00 to 1.08 ns against 1.2 ns, bench not recorded). Cause: the
 regeneration stalls with the latch nodes near 0.55 V, because Vtn + |Vtp| is about vdd
 at ss, -40 C, and wider cross-coupled devices made it worse. Fix: input pair 4 to 6 um,
-clocked tail 3 to 5 um, cross-coupled devices 2 to 1.5 um, giving 953 ps.
+clocked tail 3 to 5 um, cross-coupled devices 2 to 1.5 um, giving 953 ps (comparator bench).
 
 ## DAC
 
 **C8 halves settled too slowly at ss.** A 4 um PMOS in the C8 driver reached only
-0.049 LSB after 4.17 ns at ss_1v08_m40c (2.83 ns to 0.1 LSB). Cause: with 0.8 V of gate
+0.049 LSB after 4.17 ns at ss_1v08_m40c (2.83 ns to 0.1 LSB; bench not recorded). Cause: with 0.8 V of gate
 drive at ss, -40 C the PMOS is the slow side of the driver. Fix: 6 um for the C8 PMOS,
 scaled down bit by bit, giving 1.86 ns to 0.1 LSB.
 
