@@ -20,6 +20,7 @@ $(COSIM): $(RTL)
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/frontend.toml
 	signoff run signoff/yucta.toml
 
 # the whole converter on a ramp at typical, printing its words

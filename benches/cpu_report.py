@@ -1,9 +1,9 @@
-"""Core-minutes of each bench in a sign-off run, from the ngspice logs it left.
+"""CPU time of each bench in sign-off runs, from the logs that its ngspice runs left.
 
-python3 benches/cpu_report.py [build/signoff/yucta]
-A deck's log ends with ngspice's 'Total elapsed time', which is wall time; the command
-benches print the CPU time of all their ngspice runs in their command log. Each row
-says which of the two it holds, and a bench with neither is an error.
+python3 benches/cpu_report.py build/signoff/frontend build/signoff/yucta
+Every deck ends its control block with benches/cpu_seconds.awk, and the command benches
+print the CPU time of all their ngspice runs, both as 'ngspice cpu seconds: N'. A bench
+whose logs hold no such line is an error.
 """
 
 import re
@@ -11,35 +11,42 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+CPU = re.compile(r"ngspice cpu seconds: ([\d.]+)")
+ELAPSED = re.compile(r"Total elapsed time \(seconds\) = ([\d.]+)")
+
+
+def bench_times(top):
+    """{bench: [cpu seconds, elapsed seconds, timed runs]} of one configuration's run folder."""
+    spec = top / "spec"
+    if not spec.is_dir():
+        raise SystemExit(f"{spec} is not there: run signoff first")
+    times = {folder.name: [0.0, 0.0, 0] for folder in spec.iterdir() if folder.is_dir()}
+    for log in spec.rglob("*.log"):
+        text = log.read_text(errors="replace")
+        record = times[log.relative_to(spec).parts[0]]
+        found = [float(value) for value in CPU.findall(text)]
+        record[0] += sum(found)
+        record[2] += len(found)
+        # a deck's log says its elapsed time twice, once for the analysis and once at the end
+        record[1] += max([float(value) for value in ELAPSED.findall(text)], default=0.0)
+    return times
+
 
 def main(argv):
-    top = Path(argv[1] if len(argv) > 1 else "build/signoff/yucta") / "spec"
-    if not top.is_dir():
-        raise SystemExit(f"{top} is not there: run signoff first")
-    # ngspice's batch log gives wall time only ('Total analysis time' is wall time too),
-    # so a deck bench reads its elapsed time; the command benches give CPU time
-    seconds, runs, kinds = defaultdict(float), defaultdict(int), defaultdict(set)
-    benches = sorted(folder.name for folder in top.iterdir() if folder.is_dir())
-    for log in top.rglob("*.log"):
-        bench = log.relative_to(top).parts[0]
-        text = log.read_text(errors="replace")
-        for kind, pattern in (("elapsed", r"Total elapsed time \(seconds\) = ([\d.]+)"),
-                              ("cpu", r"ngspice cpu seconds: ([\d.]+)")):
-            for found in re.findall(pattern, text):
-                seconds[bench, kind] += float(found)
-                runs[bench] += 1
-                kinds[bench].add(kind)
-    silent = [bench for bench in benches if not runs[bench]]
+    folders = [Path(name) for name in argv[1:]] or [Path("build/signoff/yucta")]
+    rows, silent = [], []
+    for top in folders:
+        for bench, (cpu, elapsed, runs) in sorted(bench_times(top).items()):
+            if not runs:
+                silent.append(f"{top.name}/{bench}")
+            rows.append((top.name, bench, runs, cpu, elapsed))
     if silent:
-        raise SystemExit(f"no ngspice time found in the logs of: {', '.join(silent)}")
-    print("| bench | timed lines | minutes | measure |")
-    print("|---|---|---|---|")
-    for bench in benches:
-        for kind in sorted(kinds[bench]):
-            print(f"| {bench} | {runs[bench]} | {seconds[bench, kind] / 60:.1f} | {kind} |")
-    for kind in ("cpu", "elapsed"):
-        total = sum(value for (bench, which), value in seconds.items() if which == kind)
-        print(f"| total | | {total / 60:.1f} | {kind} |")
+        raise SystemExit(f"no ngspice CPU time in the logs of: {', '.join(silent)}")
+    print("| configuration | bench | timed runs | CPU minutes | ngspice elapsed minutes (decks) |")
+    print("|---|---|---|---|---|")
+    for name, bench, runs, cpu, elapsed in rows:
+        print(f"| {name} | {bench} | {runs} | {cpu / 60:.1f} | {elapsed / 60:.1f} |")
+    print(f"| total | | {sum(row[2] for row in rows)} | {sum(row[3] for row in rows) / 60:.1f} | |")
 
 
 if __name__ == "__main__":

@@ -7,10 +7,10 @@ import re
 from pathlib import Path
 
 SWITCHES = {  # instance path: the parent's nodes on the ports vin vout trk trkb vdda vssa
-    "xdut.xcha.xswp": ["vinp", "xdut.xcha.top_p", "xdut.trk_a", "xdut.trkb_a", "vdda", "vssa"],
-    "xdut.xcha.xswn": ["vinn", "xdut.xcha.top_n", "xdut.trk_a", "xdut.trkb_a", "vdda", "vssa"],
-    "xdut.xchb.xswp": ["vinp", "xdut.xchb.top_p", "xdut.trk_b", "xdut.trkb_b", "vdda", "vssa"],
-    "xdut.xchb.xswn": ["vinn", "xdut.xchb.top_n", "xdut.trk_b", "xdut.trkb_b", "vdda", "vssa"],
+    "xdut.xfront.xswpa": ["vinp", "xdut.top_pa", "xdut.xfront.trk_a", "xdut.xfront.trkb_a", "vdda", "vssa"],
+    "xdut.xfront.xswna": ["vinn", "xdut.top_na", "xdut.xfront.trk_a", "xdut.xfront.trkb_a", "vdda", "vssa"],
+    "xdut.xfront.xswpb": ["vinp", "xdut.top_pb", "xdut.xfront.trk_b", "xdut.xfront.trkb_b", "vdda", "vssa"],
+    "xdut.xfront.xswnb": ["vinn", "xdut.top_nb", "xdut.xfront.trk_b", "xdut.xfront.trkb_b", "vdda", "vssa"],
 }
 
 
@@ -44,7 +44,7 @@ def main():
 
         def node(name):
             return f"v({outside.get(name, f'{path}.{name}')})"
-        tag = path.replace("xdut.", "").replace(".", "_")
+        tag = path.replace("xdut.xfront.", "")
         stress, junction = [], []
         for name, drain, gate, source, bulk, kind in found:
             d, g, s, b = map(node, (drain, gate, source, bulk))

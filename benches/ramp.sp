@@ -1,19 +1,15 @@
-Yucta ramp: both channels' front ends sample a piecewise ramp, then step their DACs
+Yucta ramp: both channels' front ends sample a piecewise ramp, then step their whole DAC arrays
 
-* The phase generator, switches, DACs, drivers and comparators are the converter's own
-* (the yucta cell); its control lines come from pulse sources through the same kit cells
-* as in the converter. Channel A samples on clock edges 4, 10, 16 and 22, channel B on
-* 7, 13, 19 and 25, each after two cycles of track. One cycle after each sampling edge
-* the C8 halves move as after a decision D9 = 1, and they return to rest when track restarts.
-* At each sampling edge the input passes +-v0 with slope +-slope: A and B each see a rising
-* and a falling pass through +v0, one falling pass through -v0 and a rising one through
-* -v1. Two levels of one sign give the gain apart from the preamplifier's input charge,
-* which the held values carry while the pair is driven hard one way or the other. The
-* input keeps its slope for 1.5 ns after the edge, so
-* that the switch is off before it moves, and then goes to the far end of full scale, where
-* the other channel's track starts: each channel's consecutive samples are at opposite ends,
-* and every track starts with the plate a full scale away from the input (the switch's
-* worst stress).
+* The front end, DACs, drivers and comparators are the converter's own (the yucta cell), and
+* the control lines come from pulse sources through the same kit cells as in the converter.
+* Each channel samples every four cycles (A on edges 4, 8, ... 48; B two cycles later), six
+* levels of the input on both slopes: both ends of full scale (+-hi), half scale (+-mid) and
+* near 0 V (+-lo). A channel's samples alternate in sign, so that its next track always starts
+* with the plate at the other end of full scale: the input waits at that end (full) when the
+* track opens. Around each sampling edge the input runs at +-slope from 3.5 ns before to 1.5 ns
+* after. One cycle after each sampling edge every split half of the channel's array moves, as
+* after decisions towards zero (down after a positive sample, up after a negative one), and
+* the halves return to rest when the next track opens.
 
 * include
 .include ../circuits/yucta.spice
@@ -26,12 +22,15 @@ Yucta ramp: both channels' front ends sample a piecewise ramp, then step their D
 * parameters
 .param tclk = {1/240e6}
 .param tctl = 0.5n                  ; clock edge to a control line, as in the converter
-.param v0 = 0.68                    ; differential level at a sampling edge
-.param v1 = 0.30                    ; the level of each channel's last sample, for the gain
+.param hi = 0.68                    ; differential levels at the sampling edges
+.param mid = 0.34
+.param lo = 0.02
 .param slope = 0.05e9               ; V/s around a sampling edge
 .param edge = 25p                   ; the clock source's 50% point after its start
-.param full = 0.76                  ; full scale, where the input waits between samples
-.param tstop = {28.5*tclk}
+.param full = 0.76                  ; full scale, where the input waits when a track opens
+.param lead = {slope*3.5n}
+.param tail = {slope*1.5n}
+.param tstop = {52.1*tclk}
 
 * supplies and reference as in the converter
 vdda_src vdda_s 0 {vdd}
@@ -45,53 +44,112 @@ rvref vref_s vref 10
 vclk clk_s 0 pulse(0 {vdd} {tclk} 50p 50p {tclk/2-50p} {tclk})
 rclk clk_s clk 50
 
+* sampling edges, A and B in turn
+.param e0 = {4*tclk + edge}
+.param e1 = {6*tclk + edge}
+.param e2 = {8*tclk + edge}
+.param e3 = {10*tclk + edge}
+.param e4 = {12*tclk + edge}
+.param e5 = {14*tclk + edge}
+.param e6 = {16*tclk + edge}
+.param e7 = {18*tclk + edge}
+.param e8 = {20*tclk + edge}
+.param e9 = {22*tclk + edge}
+.param e10 = {24*tclk + edge}
+.param e11 = {26*tclk + edge}
+.param e12 = {28*tclk + edge}
+.param e13 = {30*tclk + edge}
+.param e14 = {32*tclk + edge}
+.param e15 = {34*tclk + edge}
+.param e16 = {36*tclk + edge}
+.param e17 = {38*tclk + edge}
+.param e18 = {40*tclk + edge}
+.param e19 = {42*tclk + edge}
+.param e20 = {44*tclk + edge}
+.param e21 = {46*tclk + edge}
+.param e22 = {48*tclk + edge}
+.param e23 = {50*tclk + edge}
+
 * input: differential d(t) around vcm, through 50 ohm
-.param t4 = {4*tclk + edge}
-.param t7 = {7*tclk + edge}
-.param t10 = {10*tclk + edge}
-.param t13 = {13*tclk + edge}
-.param t16 = {16*tclk + edge}
-.param t19 = {19*tclk + edge}
-.param t22 = {22*tclk + edge}
-.param t25 = {25*tclk + edge}
-.param d = {slope*0.5n}
-.param late = {slope*1.5n}
 vdiff_src diff 0 pwl(
-+ 0 {full} {t4 - 1n} {full} {t4 - 0.5n} {v0 - d} {t4 + 1.5n} {v0 + late}
-+ {t4 + 2.5n} {full} {t7 - 1n} {full} {t7 - 0.5n} {v0 - d} {t7 + 1.5n} {v0 + late}
-+ {t7 + 2.5n} {-full} {t10 - 1n} {-full} {t10 - 0.5n} {-v0 + d} {t10 + 1.5n} {-v0 - late}
-+ {t10 + 2.5n} {-full} {t13 - 1n} {-full} {t13 - 0.5n} {-v0 + d} {t13 + 1.5n} {-v0 - late}
-+ {t13 + 2.5n} {full} {t16 - 1n} {full} {t16 - 0.5n} {v0 + d} {t16 + 1.5n} {v0 - late}
-+ {t16 + 2.5n} {full} {t19 - 1n} {full} {t19 - 0.5n} {v0 + d} {t19 + 1.5n} {v0 - late}
-+ {t19 + 2.5n} {-full} {t22 - 1n} {-full} {t22 - 0.5n} {-v1 - d} {t22 + 1.5n} {-v1 + late}
-+ {t22 + 2.5n} {-full} {t25 - 1n} {-full} {t25 - 0.5n} {-v1 - d} {t25 + 1.5n} {-v1 + late}
-+ {tstop} {-v1 + late})
++ 0 {full} {e0 - 4n} {full}
++ {e0 - 3.5n} {hi - lead} {e0 + 1.5n} {hi + tail}
++ {e0 + 1.9n} {full} {e0 + 3n} {full}
++ {e1 - 3.5n} {hi - lead} {e1 + 1.5n} {hi + tail}
++ {e1 + 1.9n} {-full} {e1 + 3n} {-full}
++ {e2 - 3.5n} {-hi + lead} {e2 + 1.5n} {-hi - tail}
++ {e2 + 1.9n} {-full} {e2 + 3n} {-full}
++ {e3 - 3.5n} {-hi + lead} {e3 + 1.5n} {-hi - tail}
++ {e3 + 1.9n} {full} {e3 + 3n} {full}
++ {e4 - 3.5n} {mid - lead} {e4 + 1.5n} {mid + tail}
++ {e4 + 1.9n} {full} {e4 + 3n} {full}
++ {e5 - 3.5n} {mid - lead} {e5 + 1.5n} {mid + tail}
++ {e5 + 1.9n} {-full} {e5 + 3n} {-full}
++ {e6 - 3.5n} {-mid + lead} {e6 + 1.5n} {-mid - tail}
++ {e6 + 1.9n} {-full} {e6 + 3n} {-full}
++ {e7 - 3.5n} {-mid + lead} {e7 + 1.5n} {-mid - tail}
++ {e7 + 1.9n} {full} {e7 + 3n} {full}
++ {e8 - 3.5n} {lo - lead} {e8 + 1.5n} {lo + tail}
++ {e8 + 1.9n} {full} {e8 + 3n} {full}
++ {e9 - 3.5n} {lo - lead} {e9 + 1.5n} {lo + tail}
++ {e9 + 1.9n} {-full} {e9 + 3n} {-full}
++ {e10 - 3.5n} {-lo + lead} {e10 + 1.5n} {-lo - tail}
++ {e10 + 1.9n} {-full} {e10 + 3n} {-full}
++ {e11 - 3.5n} {-lo + lead} {e11 + 1.5n} {-lo - tail}
++ {e11 + 1.9n} {full} {e11 + 3n} {full}
++ {e12 - 3.5n} {hi + lead} {e12 + 1.5n} {hi - tail}
++ {e12 + 1.9n} {full} {e12 + 3n} {full}
++ {e13 - 3.5n} {hi + lead} {e13 + 1.5n} {hi - tail}
++ {e13 + 1.9n} {-full} {e13 + 3n} {-full}
++ {e14 - 3.5n} {-hi - lead} {e14 + 1.5n} {-hi + tail}
++ {e14 + 1.9n} {-full} {e14 + 3n} {-full}
++ {e15 - 3.5n} {-hi - lead} {e15 + 1.5n} {-hi + tail}
++ {e15 + 1.9n} {full} {e15 + 3n} {full}
++ {e16 - 3.5n} {mid + lead} {e16 + 1.5n} {mid - tail}
++ {e16 + 1.9n} {full} {e16 + 3n} {full}
++ {e17 - 3.5n} {mid + lead} {e17 + 1.5n} {mid - tail}
++ {e17 + 1.9n} {-full} {e17 + 3n} {-full}
++ {e18 - 3.5n} {-mid - lead} {e18 + 1.5n} {-mid + tail}
++ {e18 + 1.9n} {-full} {e18 + 3n} {-full}
++ {e19 - 3.5n} {-mid - lead} {e19 + 1.5n} {-mid + tail}
++ {e19 + 1.9n} {full} {e19 + 3n} {full}
++ {e20 - 3.5n} {lo + lead} {e20 + 1.5n} {lo - tail}
++ {e20 + 1.9n} {full} {e20 + 3n} {full}
++ {e21 - 3.5n} {lo + lead} {e21 + 1.5n} {lo - tail}
++ {e21 + 1.9n} {-full} {e21 + 3n} {-full}
++ {e22 - 3.5n} {-lo - lead} {e22 + 1.5n} {-lo + tail}
++ {e22 + 1.9n} {-full} {e22 + 3n} {-full}
++ {e23 - 3.5n} {-lo - lead} {e23 + 1.5n} {-lo + tail}
++ {tstop} {-lo + tail})
 binp_src inp_src 0 v={vcm} + v(diff)/2
 binn_src inn_src 0 v={vcm} - v(diff)/2
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
-* Control lines, each the inverse of its signal as the sequencer drives them. Channel B
-* runs three cycles after A. Strobes stay off; only the C8 halves move.
-.param shift_b = {3*tclk}
+* Control lines, each the inverse of its signal as the sequencer drives them. The window
+* opens 2 ns after the other channel's sampling edge, once the input waits at the far end.
+* Strobes and C0 stay off.
+.param open = {2n - tctl}
 vquiet quiet 0 {vdd}
-vwin_a l_a_win 0 pulse({vdd} 0 {2*tclk + tctl} 50p 50p {2*tclk - 50p} {6*tclk})
-vsel_a l_a_sel 0 pulse({vdd} 0 {3.5*tclk + tctl} 50p 50p {tclk - 50p} {6*tclk})
-vdn8_a l_a_dn8 0 pulse({vdd} 0 {5*tclk + tctl} 50p 50p {3*tclk - 50p} {6*tclk})
-vwin_b l_b_win 0 pulse({vdd} 0 {2*tclk + tctl + shift_b} 50p 50p {2*tclk - 50p} {6*tclk})
-vsel_b l_b_sel 0 pulse({vdd} 0 {3.5*tclk + tctl + shift_b} 50p 50p {tclk - 50p} {6*tclk})
-vdn8_b l_b_dn8 0 pulse({vdd} 0 {5*tclk + tctl + shift_b} 50p 50p {3*tclk - 50p} {6*tclk})
+vwin_a l_a_win 0 pulse({vdd} 0 {2*tclk + tctl + open} 50p 50p {2*tclk - open - 50p} {4*tclk})
+vsel_a l_a_sel 0 pulse({vdd} 0 {3.5*tclk + tctl} 50p 50p {tclk - 50p} {4*tclk})
+vdn_a l_a_dn 0 pulse({vdd} 0 {5*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
+vup_a l_a_up 0 pulse({vdd} 0 {9*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
+vwin_b l_b_win 0 pulse({vdd} 0 {4*tclk + tctl + open} 50p 50p {2*tclk - open - 50p} {4*tclk})
+vsel_b l_b_sel 0 pulse({vdd} 0 {5.5*tclk + tctl} 50p 50p {tclk - 50p} {4*tclk})
+vdn_b l_b_dn 0 pulse({vdd} 0 {7*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
+vup_b l_b_up 0 pulse({vdd} 0 {11*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
 
 * kit cells and the converter's analog part
-xlia l_a_sel l_a_win quiet quiet quiet quiet quiet quiet quiet quiet quiet l_a_dn8 quiet quiet quiet
-+ quiet quiet quiet quiet quiet quiet
+xlia l_a_sel l_a_win quiet l_a_up l_a_up l_a_up l_a_up l_a_up l_a_up l_a_up l_a_up l_a_dn l_a_dn l_a_dn l_a_dn l_a_dn l_a_dn l_a_dn l_a_dn
++ quiet quiet
 + outp_a outn_a sel_a win_a strobe_a
 + i_a_pa8 i_a_pb8 i_a_pa7 i_a_pb7 i_a_pa6 i_a_pb6 i_a_pa5 i_a_pb5 i_a_pa4 i_a_pb4 i_a_pa3 i_a_pb3
 + i_a_pa2 i_a_pb2 i_a_pa1 i_a_pb1 i_a_p0 i_a_na8 i_a_nb8 i_a_na7 i_a_nb7 i_a_na6 i_a_nb6 i_a_na5
 + i_a_nb5 i_a_na4 i_a_nb4 i_a_na3 i_a_nb3 i_a_na2 i_a_nb2 i_a_na1 i_a_nb1 i_a_n0
 + dec_a vddd vssd logic_interface
-xlib l_b_sel l_b_win quiet quiet quiet quiet quiet quiet quiet quiet quiet l_b_dn8 quiet quiet quiet
-+ quiet quiet quiet quiet quiet quiet
+xlib l_b_sel l_b_win quiet l_b_up l_b_up l_b_up l_b_up l_b_up l_b_up l_b_up l_b_up l_b_dn l_b_dn l_b_dn l_b_dn l_b_dn l_b_dn l_b_dn l_b_dn
++ quiet quiet
 + outp_b outn_b sel_b win_b strobe_b
 + i_b_pa8 i_b_pb8 i_b_pa7 i_b_pb7 i_b_pa6 i_b_pb6 i_b_pa5 i_b_pb5 i_b_pa4 i_b_pb4 i_b_pa3 i_b_pb3
 + i_b_pa2 i_b_pb2 i_b_pa1 i_b_pb1 i_b_p0 i_b_na8 i_b_nb8 i_b_na7 i_b_nb7 i_b_na6 i_b_nb6 i_b_na5
@@ -109,26 +167,64 @@ xdut vinp vinn clk vref
 + i_b_nb5 i_b_na4 i_b_nb4 i_b_na3 i_b_nb3 i_b_na2 i_b_nb2 i_b_na1 i_b_nb1 i_b_n0
 + outp_b outn_b vdda vssa yucta
 
-* held value one cycle after each sampling edge, and after the DAC step two cycles later
-btop_a top_a 0 v=v(xdut.xcha.top_p) - v(xdut.xcha.top_n)
-btop_b top_b 0 v=v(xdut.xchb.top_p) - v(xdut.xchb.top_n)
-.meas tran held_a4 find v(top_a) at={5*tclk}
-.meas tran step_a4 find v(top_a) at={7*tclk}
-.meas tran held_a10 find v(top_a) at={11*tclk}
-.meas tran step_a10 find v(top_a) at={13*tclk}
-.meas tran held_a16 find v(top_a) at={17*tclk}
-.meas tran step_a16 find v(top_a) at={19*tclk}
-.meas tran held_a22 find v(top_a) at={23*tclk}
-.meas tran step_a22 find v(top_a) at={25*tclk}
-.meas tran held_b7 find v(top_b) at={8*tclk}
-.meas tran step_b7 find v(top_b) at={10*tclk}
-.meas tran held_b13 find v(top_b) at={14*tclk}
-.meas tran step_b13 find v(top_b) at={16*tclk}
-.meas tran held_b19 find v(top_b) at={20*tclk}
-.meas tran step_b19 find v(top_b) at={22*tclk}
-.meas tran held_b25 find v(top_b) at={26*tclk}
-.meas tran step_b25 find v(top_b) at={28*tclk}
+* held value one cycle after each sampling edge, and after the array's step one cycle later
+btop_a top_a 0 v=v(xdut.top_pa) - v(xdut.top_na)
+btop_b top_b 0 v=v(xdut.top_pb) - v(xdut.top_nb)
+.meas tran held_a0 find v(top_a) at={5*tclk}
+.meas tran step_a0 find v(top_a) at={6*tclk}
+.meas tran held_a1 find v(top_a) at={9*tclk}
+.meas tran step_a1 find v(top_a) at={10*tclk}
+.meas tran held_a2 find v(top_a) at={13*tclk}
+.meas tran step_a2 find v(top_a) at={14*tclk}
+.meas tran held_a3 find v(top_a) at={17*tclk}
+.meas tran step_a3 find v(top_a) at={18*tclk}
+.meas tran held_a4 find v(top_a) at={21*tclk}
+.meas tran step_a4 find v(top_a) at={22*tclk}
+.meas tran held_a5 find v(top_a) at={25*tclk}
+.meas tran step_a5 find v(top_a) at={26*tclk}
+.meas tran held_a6 find v(top_a) at={29*tclk}
+.meas tran step_a6 find v(top_a) at={30*tclk}
+.meas tran held_a7 find v(top_a) at={33*tclk}
+.meas tran step_a7 find v(top_a) at={34*tclk}
+.meas tran held_a8 find v(top_a) at={37*tclk}
+.meas tran step_a8 find v(top_a) at={38*tclk}
+.meas tran held_a9 find v(top_a) at={41*tclk}
+.meas tran step_a9 find v(top_a) at={42*tclk}
+.meas tran held_a10 find v(top_a) at={45*tclk}
+.meas tran step_a10 find v(top_a) at={46*tclk}
+.meas tran held_a11 find v(top_a) at={49*tclk}
+.meas tran step_a11 find v(top_a) at={50*tclk}
+.meas tran held_b0 find v(top_b) at={7*tclk}
+.meas tran step_b0 find v(top_b) at={8*tclk}
+.meas tran held_b1 find v(top_b) at={11*tclk}
+.meas tran step_b1 find v(top_b) at={12*tclk}
+.meas tran held_b2 find v(top_b) at={15*tclk}
+.meas tran step_b2 find v(top_b) at={16*tclk}
+.meas tran held_b3 find v(top_b) at={19*tclk}
+.meas tran step_b3 find v(top_b) at={20*tclk}
+.meas tran held_b4 find v(top_b) at={23*tclk}
+.meas tran step_b4 find v(top_b) at={24*tclk}
+.meas tran held_b5 find v(top_b) at={27*tclk}
+.meas tran step_b5 find v(top_b) at={28*tclk}
+.meas tran held_b6 find v(top_b) at={31*tclk}
+.meas tran step_b6 find v(top_b) at={32*tclk}
+.meas tran held_b7 find v(top_b) at={35*tclk}
+.meas tran step_b7 find v(top_b) at={36*tclk}
+.meas tran held_b8 find v(top_b) at={39*tclk}
+.meas tran step_b8 find v(top_b) at={40*tclk}
+.meas tran held_b9 find v(top_b) at={43*tclk}
+.meas tran step_b9 find v(top_b) at={44*tclk}
+.meas tran held_b10 find v(top_b) at={47*tclk}
+.meas tran step_b10 find v(top_b) at={48*tclk}
+.meas tran held_b11 find v(top_b) at={51*tclk}
+.meas tran step_b11 find v(top_b) at={52*tclk}
 
 * control
-.tran 20p {tstop}
+.csparam tstop = {tstop}
+.control
+set num_threads=1
+tran 20p $&tstop 0 1n
+rusage all
+shell exec awk -f $ROOT/benches/cpu_seconds.awk
+.endc
 .end

@@ -1,74 +1,114 @@
-"""Sampling delay and gain of each channel from held samples of a piecewise ramp.
+"""Sampling delay, gain and full scale of each channel from held samples of a piecewise ramp.
 
-Each sample is taken where the input passes a known level with a known slope. A held
-value is h = g * (level + slope * delay) + offset + charge * sign(level): while the
-comparator's preamplifier is on and driven hard one way, its input pair holds a charge
-that depends only on the sign of the residue. Samples on rising and falling slopes at
-two levels of one sign and one of the other give the gain g, the delay, the offset and
-that charge term apart.
+Each channel samples the input where it passes a known level with a known slope, once on a
+rising and once on a falling slope. A held value is
+
+    h = g * (level + slope * delay(level)) + offset + charge * sign(level) + ...
+
+where the charge term is what the comparator's preamplifier pair, driven hard one way by the
+held residue, puts on the top plates. The two samples of one level differ only by the slope,
+so their difference gives the delay at that level, and their mean gives the gain, offset and
+charge term from a fit over the levels. The array's step after each hold, every split half
+moved, gives the DAC's reach; the conversion gain is the sampling gain over that reach.
 """
 
 import dataclasses
+import re
+import sys
+from pathlib import Path
 
 import numpy as np
+
+HALVES = 255          # units of one side that move when every split half C8 to C1 moves
+UNITS = 512           # C_total of one side, in units
 
 
 @dataclasses.dataclass
 class Channel:
-    gain: float      # held differential over input differential
-    delay: float     # s, sampling instant after the nominal clock edge
-    offset: float    # V
-    dac_step: float  # V, magnitude of the top-plate step of the C8 move
+    gain: float       # held differential over input differential
+    offset: float     # V
+    charge: float     # V, the preamplifier's input-charge term, signed with the level
+    delays: dict      # level (V): sampling delay (s) after the nominal clock edge
+    reach: float      # V, mean magnitude of the differential step of every split half
+
+    @property
+    def delay(self):
+        return float(np.mean(list(self.delays.values())))
+
+    @property
+    def spread(self):
+        return max(self.delays.values()) - min(self.delays.values())
+
+    @property
+    def conversion_gain(self):
+        """Held input over the DAC's reach, 1 for an ideal channel with no top-plate parasitic."""
+        return self.gain / self.reach
 
 
-def solve(levels, slopes, held, dac_steps):
-    """One channel from its samples: nominal input levels (V), slopes (V/s), held values (V)."""
+def solve(levels, slopes, held, steps):
+    """One channel from its samples: input levels (V), slopes (V/s), held values (V) and the
+    top-plate steps (V) of the whole array after each hold (None where the bench has no DAC step)."""
     levels, slopes, held = (np.asarray(value, float) for value in (levels, slopes, held))
     if not levels.shape == slopes.shape == held.shape:
         raise ValueError("levels, slopes and held values differ in length")
-    if len(levels) < 3:
-        raise ValueError("three samples at least are needed for gain, delay and offset")
-    columns = [levels, slopes, np.ones_like(levels)]
-    if len(levels) >= 4:
-        columns.append(np.sign(levels))
-    matrix = np.column_stack(columns)
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise ValueError("the samples need both slope directions and enough levels of each sign")
-    (gain, gain_delay, offset, *_), *_ = np.linalg.lstsq(matrix, held, rcond=None)
-    steps = np.abs(np.asarray(dac_steps, float))
+    pairs = {}
+    for level, slope, value in zip(levels, slopes, held):
+        if slope == 0 or level == 0:
+            raise ValueError("every sample needs a non-zero level and slope")
+        pairs.setdefault(float(level), {})[np.sign(slope)] = (slope, value)
+    if any(len(pair) != 2 for pair in pairs.values()):
+        raise ValueError("every level needs one rising and one falling sample")
+    if len(pairs) < 4 or len({np.sign(level) for level in pairs}) < 2:
+        raise ValueError("at least four levels of both signs are needed for gain, offset and charge")
+    means = {level: 0.5 * (pair[1][1] + pair[-1][1]) for level, pair in pairs.items()}
+    order = sorted(means)
+    matrix = np.column_stack([order, np.ones(len(order)), np.sign(order)])
+    (gain, offset, charge), *_ = np.linalg.lstsq(matrix, [means[level] for level in order], rcond=None)
+    delays = {}
+    for level, pair in pairs.items():
+        (rising, high), (falling, low) = pair[1], pair[-1]
+        delays[level] = (high - low) / (gain * (rising - falling))
+    if steps is None:
+        return Channel(float(gain), float(offset), float(charge), delays, float("nan"))
+    steps = np.abs(np.asarray(steps, float))
     if not len(steps) or np.any(steps == 0):
         raise ValueError("a DAC step is missing or zero")
-    return Channel(gain, gain_delay / gain, offset, float(np.mean(steps)))
+    return Channel(float(gain), float(offset), float(charge), delays, float(np.mean(steps)))
 
 
 def skew(first, second):
-    """Sampling instant of the second channel after the first's, s."""
-    return second.delay - first.delay
+    """Largest difference of the channels' sampling instants over the levels both sampled, s.
+    Positive where the second channel samples later."""
+    common = sorted(set(first.delays) & set(second.delays))
+    if not common:
+        raise ValueError("the channels sampled no level in common")
+    differences = [second.delays[level] - first.delays[level] for level in common]
+    return max(differences, key=abs)
 
 
 def gain_mismatch(first, second):
     """Relative difference of the channels' conversion gains, sampling and DAC together."""
-    return (first.gain / first.dac_step) / (second.gain / second.dac_step) - 1
+    return first.conversion_gain / second.conversion_gain - 1
 
 
 def full_scale(channel, vref):
     """The DAC's differential reach and the top-plate parasitic as a share of C_total.
 
-    The C8 halves move vref * 256/512 * C_total / (C_total + Cp) differentially, and the
-    whole array reaches vref * 511/512 * C_total / (C_total + Cp).
+    Every split half moves vref * 255/512 * C_total / (C_total + Cp) on each side, and the
+    whole array reaches vref * 511/512 * C_total / (C_total + Cp) differentially.
     """
-    attenuation = 2 * channel.dac_step / vref
-    return vref * 511 / 512 * attenuation, 1 / attenuation - 1
+    attenuation = channel.reach / (2 * vref * HALVES / UNITS)
+    return vref * (UNITS - 1) / UNITS * attenuation, 1 / attenuation - 1
 
 
-# the ramp bench's samples: channel, sampling edge, level (+-v0 or -v1), slope sign
-SAMPLES = [("a", 4, "v0", 1), ("a", 10, "-v0", -1), ("a", 16, "v0", -1), ("a", 22, "-v1", 1),
-           ("b", 7, "v0", 1), ("b", 13, "-v0", -1), ("b", 19, "v0", -1), ("b", 25, "-v1", 1)]
+# each channel's samples in order, level name and slope sign: the ramp bench's, and the front end's
+SAMPLES = [("hi", 1), ("-hi", -1), ("mid", 1), ("-mid", -1), ("lo", 1), ("-lo", -1),
+           ("hi", -1), ("-hi", 1), ("mid", -1), ("-mid", 1), ("lo", -1), ("-lo", 1)]
+FRONT_SAMPLES = [("hi", 1), ("-hi", -1), ("lo", 1), ("-lo", -1), ("hi", -1), ("-hi", 1), ("lo", -1), ("-lo", 1)]
 
 
 def read_log(path):
     """{name: value} of the 'name = number' lines that ngspice's measures print."""
-    import re
     found = {}
     for match in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", path.read_text(), re.I):
         found[match[1].lower()] = float(match[2])
@@ -77,54 +117,81 @@ def read_log(path):
 
 def deck_parameters(deck):
     """The levels and the slope that the deck's input passes at the sampling edges."""
-    import re
-    found = dict(re.findall(r"(?m)^\.param (v0|v1|slope) = ([-+\d.e]+)", deck.read_text()))
-    if set(found) != {"v0", "v1", "slope"}:
-        raise ValueError(f"{deck} does not set v0, v1 and slope")
-    return {"v0": float(found["v0"]), "-v0": -float(found["v0"]), "-v1": -float(found["v1"])}, float(found["slope"])
+    found = dict(re.findall(r"(?m)^\.param (hi|mid|lo|slope) = ([-+\d.e]+)", deck.read_text()))
+    if not {"hi", "lo", "slope"} <= set(found):
+        raise ValueError(f"{deck} does not set hi, lo and slope")
+    levels = {name: float(found[name]) for name in ("hi", "mid", "lo") if name in found}
+    levels |= {f"-{name}": -value for name, value in levels.items()}
+    return levels, float(found["slope"])
+
+
+def channels_of(values, levels, slope, samples, stepped):
+    channels = {}
+    for name in ("a", "b"):
+        try:
+            held = [values[f"held_{name}{index}"] for index in range(len(samples))]
+            steps = [values[f"step_{name}{index}"] - held[index] for index in range(len(samples))] if stepped else None
+            inputs = [levels[level] for level, _ in samples]
+        except KeyError as missing:
+            raise ValueError(f"the log or the deck has no {missing}") from None
+        channels[name] = solve(inputs, [slope * direction for _, direction in samples], held, steps)
+    return channels
+
+
+def timing_figures(channels):
+    """Skew and delays, printed by the ramp bench and the front end's own bench."""
+    first, second = channels["a"], channels["b"]
+    figures = {
+        "skew_ps": abs(skew(first, second)) * 1e12,
+        "skew_mean_ps": abs(second.delay - first.delay) * 1e12,
+        "delay_spread_ps": max(first.spread, second.spread) * 1e12,
+    }
+    for name, channel in channels.items():
+        figures[f"gain_{name}"] = channel.gain
+        figures[f"offset_{name}_mv"] = channel.offset * 1e3
+        figures[f"charge_{name}_mv"] = channel.charge * 1e3
+        for level, delay in sorted(channel.delays.items()):
+            figures[f"delay_{name}_{'m' if level < 0 else 'p'}{abs(level) * 1000:03.0f}_ps"] = delay * 1e12
+    return figures
+
+
+def front_figures(values, levels, slope):
+    """The front end's bench: skew and delays from held samples alone."""
+    return timing_figures(channels_of(values, levels, slope, FRONT_SAMPLES, stepped=False))
 
 
 def bench_figures(values, vref, levels, slope):
-    """Skew, gain mismatch, stress and full scale from the ramp bench's measures."""
-    channels = {}
-    for name in ("a", "b"):
-        rows = [row for row in SAMPLES if row[0] == name]
-        try:
-            held = [values[f"held_{name}{edge}"] for _, edge, _, _ in rows]
-            steps = [values[f"step_{name}{edge}"] - values[f"held_{name}{edge}"] for _, edge, _, _ in rows]
-        except KeyError as missing:
-            raise ValueError(f"the log has no measure {missing}") from None
-        channels[name] = solve([levels[level] for _, _, level, _ in rows],
-                               [slope * direction for _, _, _, direction in rows], held, steps)
+    """Skew, delay spread, gain mismatch, stress and full scale from the ramp bench's measures."""
+    channels = channels_of(values, levels, slope, SAMPLES, stepped=True)
     stress = [value for name, value in values.items() if name.startswith("stress_")]
     junction = [value for name, value in values.items() if name.startswith("junction_")]
     if not stress or not junction:
         raise ValueError("the log has no stress or junction measures")
     span = [full_scale(channel, vref) for channel in channels.values()]
-    return {
-        "skew_ps": abs(skew(channels["a"], channels["b"])) * 1e12,
+    figures = timing_figures(channels) | {
         "gain_mismatch_pct": abs(gain_mismatch(channels["a"], channels["b"])) * 100,
         "stress_v": max(stress),
         "forward_v": max(junction),
         "fullscale_v": min(volts for volts, _ in span),
         "cp_share": max(share for _, share in span),
-        "delay_a_ps": channels["a"].delay * 1e12,
-        "delay_b_ps": channels["b"].delay * 1e12,
-        "offset_a_mv": channels["a"].offset * 1e3,
-        "offset_b_mv": channels["b"].offset * 1e3,
     }
+    for name, channel in channels.items():
+        figures[f"conversion_gain_{name}"] = channel.conversion_gain * 2 * vref * HALVES / UNITS
+    # full scale at the input: the DAC's reach over the sampling gain
+    figures["input_fullscale_v"] = min(full_scale(channel, vref)[0] / channel.gain for channel in channels.values())
+    return figures
 
 
 def main(argv):
-    from pathlib import Path
-    if len(argv) != 3:
-        raise SystemExit("usage: python3 -m measure.ramp FOLDER VREF")
+    if len(argv) not in (2, 3):
+        raise SystemExit("usage: python3 -m measure.ramp FOLDER [VREF]  (no VREF: the front end's bench)")
     folder = Path(argv[1])
     levels, slope = deck_parameters(folder / "run.sp")
-    for name, value in bench_figures(read_log(folder / "run.log"), float(argv[2]), levels, slope).items():
+    values = read_log(folder / "run.log")
+    figures = bench_figures(values, float(argv[2]), levels, slope) if len(argv) == 3 else front_figures(values, levels, slope)
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    import sys
     main(sys.argv)

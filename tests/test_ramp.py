@@ -3,98 +3,133 @@ import pytest
 
 from measure import ramp
 
-SLOPE = 0.1e9          # V/s, differential
-LEVEL = 0.7
+SLOPE = 0.05e9          # V/s, differential
+VREF = 0.8
+LEVELS = {"hi": 0.68, "-hi": -0.68, "mid": 0.34, "-mid": -0.34, "lo": 0.02, "-lo": -0.02}
 
 
-def held(gain, delay, offset, charge=0.0):
-    """Four samples as the bench takes them: +level rising, -level falling, +level falling,
-    and a smaller negative level rising."""
-    levels = np.array([LEVEL, -LEVEL, LEVEL, -0.3])
-    slopes = np.array([SLOPE, -SLOPE, -SLOPE, SLOPE])
-    return levels, slopes, gain * (levels + slopes * delay) + offset + charge * np.sign(levels)
+def samples(gain=1.0, delay=0.0, offset=0.0, charge=0.0):
+    """The bench's twelve samples of one channel; delay is a number or a function of the level."""
+    levels = np.array([LEVELS[name] for name, _ in ramp.SAMPLES])
+    slopes = np.array([SLOPE * direction for _, direction in ramp.SAMPLES])
+    delays = np.array([delay(level) if callable(delay) else delay for level in levels])
+    held = gain * (levels + slopes * delays) + offset + charge * np.sign(levels)
+    return levels, slopes, held
 
 
-def test_recovers_gain_delay_and_offset():
-    levels, slopes, values = held(0.985, 12e-12, 3e-3)
-    channel = ramp.solve(levels, slopes, values, [0.39, 0.39])
+def array_steps(weights=None, attenuation=1 / 1.06):
+    """Top-plate steps of every split half, from the halves' weights in units (C8 first)."""
+    weights = [128, 64, 32, 16, 8, 4, 2, 1] if weights is None else weights
+    step = 2 * VREF * sum(weights) / ramp.UNITS * attenuation
+    return [step] * len(ramp.SAMPLES)
+
+
+def test_recovers_gain_offset_charge_and_delays():
+    def delay(level):
+        return 12e-12 + 30e-12 * (level < 0.1)
+    channel = ramp.solve(*samples(0.985, delay, 3e-3, -4e-3), array_steps())
     assert channel.gain == pytest.approx(0.985, rel=1e-9)
-    assert channel.delay == pytest.approx(12e-12, rel=1e-6)
     assert channel.offset == pytest.approx(3e-3, rel=1e-6)
+    assert channel.charge == pytest.approx(-4e-3, rel=1e-6)
+    assert channel.delays[0.68] == pytest.approx(12e-12, rel=1e-6)
+    assert channel.delays[-0.34] == pytest.approx(42e-12, rel=1e-6)
+    assert channel.spread == pytest.approx(30e-12, rel=1e-6)
 
 
-def test_skew_sign_and_size():
-    early = ramp.solve(*held(1.0, 5e-12, 0), [0.39])
-    late = ramp.solve(*held(1.0, 15e-12, 0), [0.39])
+def test_skew_sign_size_and_worst_level():
+    early = ramp.solve(*samples(delay=5e-12), array_steps())
+    late = ramp.solve(*samples(delay=15e-12), array_steps())
     assert ramp.skew(early, late) == pytest.approx(10e-12, rel=1e-6)
     assert ramp.skew(late, early) == pytest.approx(-10e-12, rel=1e-6)
+    # one level 25 ps late in the second channel: the worst level counts, in either order
+    bent = ramp.solve(*samples(delay=lambda level: 5e-12 + 25e-12 * (level == 0.02)), array_steps())
+    assert ramp.skew(early, bent) == pytest.approx(25e-12, rel=1e-6)
+    assert ramp.skew(bent, early) == pytest.approx(-25e-12, rel=1e-6)
 
 
-def test_input_charge_does_not_leak_into_gain_or_skew():
-    plain = ramp.solve(*held(1.0, 5e-12, 0), [0.39])
-    charged = ramp.solve(*held(1.0, 5e-12, 0, charge=-12e-3), [0.39])
+def test_charge_and_offset_stay_out_of_gain_and_delay():
+    plain = ramp.solve(*samples(delay=5e-12), array_steps())
+    charged = ramp.solve(*samples(delay=5e-12, offset=8e-3, charge=-12e-3), array_steps())
     assert charged.gain == pytest.approx(1.0, rel=1e-9)
     assert ramp.skew(plain, charged) == pytest.approx(0, abs=1e-16)
-    # with four samples at only two levels the charge would pass for gain
-    levels, slopes, values = held(1.0, 5e-12, 0, charge=-12e-3)
-    levels[3] = -LEVEL
-    values = 1.0 * (levels + slopes * 5e-12) - 12e-3 * np.sign(levels)
-    with pytest.raises(ValueError):
-        ramp.solve(levels, slopes, values, [0.39])
-
-
-def test_offset_does_not_leak_into_skew():
-    plain = ramp.solve(*held(1.0, 5e-12, 0), [0.39])
-    shifted = ramp.solve(*held(1.0, 5e-12, 8e-3), [0.39])
-    assert ramp.skew(plain, shifted) == pytest.approx(0, abs=1e-16)
 
 
 def test_gain_mismatch_covers_sampling_and_dac():
-    first = ramp.solve(*held(1.000, 0, 0), [0.3900])
-    second = ramp.solve(*held(0.998, 0, 0), [0.3900])
+    first = ramp.solve(*samples(1.000), array_steps())
+    second = ramp.solve(*samples(0.998), array_steps())
     assert ramp.gain_mismatch(first, second) * 100 == pytest.approx(0.2004, rel=1e-3)
-    # a DAC step that is 0.2% larger lowers the conversion gain by the same share
-    third = ramp.solve(*held(1.000, 0, 0), [0.3900 * 1.002])
+    # an array that reaches 0.2% further lowers the conversion gain by the same share
+    third = ramp.solve(*samples(1.000), [step * 1.002 for step in array_steps()])
     assert ramp.gain_mismatch(first, third) * 100 == pytest.approx(0.2, rel=1e-3)
 
 
+def test_one_bit_off_reads_as_the_arrays_share():
+    """C8's halves 1% heavy move the whole array's reach by 128/255 of 1%, not by 1%."""
+    nominal = ramp.solve(*samples(), array_steps())
+    heavy = ramp.solve(*samples(), array_steps([128 * 1.01, 64, 32, 16, 8, 4, 2, 1]))
+    assert ramp.gain_mismatch(heavy, nominal) * 100 == pytest.approx(-100 * 1.28 / 256.28, rel=1e-6)
+    light = ramp.solve(*samples(), array_steps([128, 64, 32, 16, 8, 4, 2, 1 * 0.99]))
+    assert abs(ramp.gain_mismatch(light, nominal)) * 100 < 0.005
+
+
 def test_full_scale_and_parasitic_share():
-    vref = 0.8
     cp = 0.045
-    step = vref / 2 / (1 + cp)
-    channel = ramp.solve(*held(0.98, 0, 0), [step])   # the sampling gain does not enter
-    span, share = ramp.full_scale(channel, vref)
-    assert span == pytest.approx(vref * 511 / 512 / (1 + cp), rel=1e-9)
+    channel = ramp.solve(*samples(0.98), array_steps(attenuation=1 / (1 + cp)))   # the sampling gain does not enter
+    span, share = ramp.full_scale(channel, VREF)
+    assert span == pytest.approx(VREF * 511 / 512 / (1 + cp), rel=1e-9)
     assert share == pytest.approx(cp, rel=1e-9)
 
 
 def test_bad_samples_fail():
-    levels, slopes, values = held(1, 0, 0)
+    levels, slopes, held = samples()
     with pytest.raises(ValueError):
-        ramp.solve(levels[:2], slopes[:2], values[:2], [0.39])
+        ramp.solve(levels[:11], slopes[:11], held[:11], array_steps())     # a level without its falling sample
     with pytest.raises(ValueError):
-        ramp.solve(levels, np.abs(slopes), values, [0.39])   # no falling slope: delay and offset mix
+        ramp.solve(levels, np.abs(slopes), held, array_steps())            # no falling slope at all
     with pytest.raises(ValueError):
-        ramp.solve(levels, slopes, values, [])
+        ramp.solve(np.abs(levels)[:6], slopes[:6], held[:6], array_steps())  # one sign only
+    with pytest.raises(ValueError):
+        ramp.solve(levels, slopes, held, [])
+    with pytest.raises(ValueError):
+        ramp.solve(levels, slopes, held, [0.0] * 12)
 
 
 def test_bench_figures_from_logged_measures(tmp_path):
     deck = tmp_path / "run.sp"
-    deck.write_text(".param v0 = 0.68                    ; level\n.param v1 = 0.30\n.param slope = 0.05e9\n")
+    deck.write_text(".param hi = 0.68                    ; level\n.param mid = 0.34\n.param lo = 0.02\n"
+                    ".param slope = 0.05e9\n")
     levels, slope = ramp.deck_parameters(deck)
-    assert (levels, slope) == ({"v0": 0.68, "-v0": -0.68, "-v1": -0.30}, 0.05e9)
+    assert levels == LEVELS and slope == 0.05e9
     values = {"stress_x": 1.25, "stress_y": 1.31, "junction_x": -0.2, "junction_y": 0.05}
     for name, delay in (("a", 0.0), ("b", 10e-12)):
-        for _, edge, level, direction in [row for row in ramp.SAMPLES if row[0] == name]:
-            values[f"held_{name}{edge}"] = levels[level] + direction * slope * delay
-            values[f"step_{name}{edge}"] = values[f"held_{name}{edge}"] - 0.38
-    figures = ramp.bench_figures(values, 0.8, levels, slope)
+        _, _, held = samples(delay=delay)
+        for index, value in enumerate(held):
+            values[f"held_{name}{index}"] = value
+            values[f"step_{name}{index}"] = value - np.sign(value) * 0.75
+    figures = ramp.bench_figures(values, VREF, levels, slope)
     assert figures["skew_ps"] == pytest.approx(10, rel=1e-6)
+    assert figures["delay_spread_ps"] == pytest.approx(0, abs=1e-6)
     assert figures["gain_mismatch_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["delay_b_m340_ps"] == pytest.approx(10, rel=1e-6)
     assert figures["stress_v"] == 1.31 and figures["forward_v"] == 0.05
-    del values["held_b13"]
-    with pytest.raises(ValueError, match="held_b13"):
-        ramp.bench_figures(values, 0.8, levels, slope)
+    del values["held_b3"]
+    with pytest.raises(ValueError, match="held_b3"):
+        ramp.bench_figures(values, VREF, levels, slope)
     deck.write_text("* no parameters\n")
     with pytest.raises(ValueError):
         ramp.deck_parameters(deck)
+
+
+def test_front_end_figures_need_no_dac_step():
+    levels = {"hi": 0.68, "-hi": -0.68, "lo": 0.02, "-lo": -0.02}
+    values = {}
+    for name, delay in (("a", 20e-12), ("b", 7e-12)):
+        for index, (level, direction) in enumerate(ramp.FRONT_SAMPLES):
+            values[f"held_{name}{index}"] = 0.99 * (levels[level] + direction * SLOPE * delay) + 1e-3
+    figures = ramp.front_figures(values, levels, SLOPE)
+    assert figures["skew_ps"] == pytest.approx(13, rel=1e-6)
+    assert figures["gain_a"] == pytest.approx(0.99, rel=1e-9)
+    assert "gain_mismatch_pct" not in figures
+    del values["held_a7"]
+    with pytest.raises(ValueError, match="held_a7"):
+        ramp.front_figures(values, levels, SLOPE)
