@@ -4,7 +4,7 @@ PYTHON ?= python3
 COSIM := build/cosim/yucta_cosim.so
 RTL := rtl/yucta_cosim.v rtl/sar_channel.sv rtl/sequencer.sv
 
-.PHONY: all cosim test convert clean
+.PHONY: all cosim test convert sweep-comparator crossed clean
 
 all: cosim
 
@@ -27,6 +27,17 @@ test: cosim
 convert: cosim
 	signoff sim signoff/yucta.toml convert --corner tt_1v20_27c --out build/convert
 	cat build/convert/spec/convert/tt_1v20_27c/post.log
+
+# Longer runs outside CI, each recorded under doc/ with the command that made it
+
+# comparator offset over 30 mismatch samples at typical
+sweep-comparator:
+	signoff sim signoff/yucta.toml comparator --corner tt_1v20_27c --samples 30 --out build/sweep/comparator -j 2
+	$(PYTHON) benches/sweep.py --samples 30 --runs build/sweep/comparator --page doc/sweeps/comparator_offset.md --design "commit $$(git rev-parse --short HEAD)"
+
+# the block benches at the crossed corners (benches/crossed.toml)
+crossed:
+	signoff sim benches/crossed.toml switch phases comparator dac frontend --out build/crossed -j 2
 
 clean:
 	rm -rf build
