@@ -1,5 +1,6 @@
-"""Writes benches/stress.inc, the ramp bench's measures of voltage across every device of
-the four bootstrapped switches. Run from the project's root after changing the switch:
+"""Writes benches/stress.inc, the measures of voltage across every device of the four
+bootstrapped switches, for the ramp and switch benches (both place the front end as
+xdut.xfront). Run from the project's root after changing the switch:
 python3 benches/make_stress.py
 """
 

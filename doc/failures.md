@@ -73,6 +73,36 @@ sees about 1.32 V or more, since vdda itself reaches 1.3203 V and trk and trkb o
 their rails. None of the versions was kept. Open: the limit needs trk and trkb held
 within their rails, and the PMOS filtered on its turn-off only.
 
+**Sampling instant moved with the input (review finding F1).** The rebuilt switch bench
+(the switch pair on the real array, drivers and preamplifier, delay from each level's rising
+and falling samples) read a spread of the single-ended sampling delay over 0.27 to 1.03 V of
+213 ps at tt, 212 ps at ss and 223 ps at ff with the first-cut switch. Cause: the gate left
+the boot capacitor only when trk fell, about 120 ps after trkb, so a side below about 0.72 V
+(whose gate the bottom-plate pull-down leaves near vdda) turned off late through the weak
+stack. Fix: a local inverter from trkb (xm15, xm16) drives pgate, xm4 shrinks to 2 um so that
+pgate isolates the gate at once, and a new NMOS xm14 drops the isolated gate onto the bottom
+plate; xm3 is slowed (3/0.34 um) so that a high input, which stays on the top plate until
+the bottom plate falls, turns off at about the same time. The boot capacitor grew to 1.18
+pF. Switch bench after the fix: 14.6 ps at tt, 32.5 ps at ss and 15.4 ps at ff.
+About 38 versions were tried on the way (the switch bench with lumped plates, tt unless
+said). Kicking pgate from trkb through a capacitor lifted it only 0.24 V against the
+floating plates and slowed trkb to 800 ps. A PMOS from the top plate to pgate latched the
+switch off at track start, and so did a kick of the local inverter into the gate. Sizing
+sweeps of the local-inverter version went from 80 to 32 ps at tt. A weaker xm3 (2/0.5 um)
+gave a hump at mid-scale (34 ps), a delayed xm3 moved every level later (29 to 33 ps, with
+1.5 V of stress), a bigger xm4 cut the stress to 1.415 V but widened tt to 36 ps, and a
+wider xm1 (16 um with 1.54 pF) gave 28 ps at ss but 20.7 ps at tt and 1.487 V. At ss the
+rest is mostly the RC lag, because the on-resistance rises from 82 to 114 ohm across the
+input range (about 37 ps on 1.16 pF), and the 1.03 V side turns off early with only about
+0.3 V of overdrive.
+
+**What the F1 repair does to the stress.** The switch bench at vdd = 1.32 V reads 1.408 V
+at tt and 1.467 V at ss, against 1.375 V (ss) with the first cut, and the forward bias of
+xm4's drain junction reaches 0.27 V at ss (below a diode's turn-on). Cause: a high input's
+gate trails the falling top plate, so gate to bottom plate (xm14's Vds, xm6's Vgs, xm8's
+Vgd) peaks at turn-off. Every version that lowered it moved the high input earlier and
+widened the spread at ss. Open: switch_stress stays on the pending list.
+
 **No operating point at ss_1v08_m40c** ('timestep too small' at the operating point),
 first in the phases bench and then in every whole-converter run at ss (convert and all
 16 levels). Cause: the top plates float while the switches are off. Fix: those decks set
@@ -134,7 +164,27 @@ scaled down bit by bit, giving 1.86 ns to 0.1 LSB.
 
 **Top-plate parasitic over budget.** The dac bench read Cp at 4.52% of C_total at tt
 and 5.11% at ff_1v32_105c against the 4.5% budget, with stand-ins for the switch and
-the preamplifier. Cause: about 25 fF of estimated wire, 6 fF of switch and 18 fF of the
-preamplifier pair. At ff the capacitors are 10% smaller while device capacitance is not.
-Full scale at ff is then +-0.760 V, at the edge of the +-0.76 V that the stimuli assume.
-Not fixed yet: the ramp bench measures the full scale with the real blocks.
+the preamplifier. Rebuilt with the real switch pair, comparator and kit cells (review
+finding F3), it reads 6.77% at tt, 5.69% at ss and 7.93% at ff, and full scale 0.748, 0.755
+and 0.740 V, so the +-0.72 V stimuli sit about 13 LSB inside full scale at ff, short of the
+25 codes planned. Cause: mostly the preamplifier's 16/0.25 um input pair with its tail on
+(the comparator bench's top-plate difference shrinks 4.3% when the tail turns on), then
+about 25 fF of estimated wire and the switch. At ff the capacitors are 10% smaller while
+device capacitance is not. Not fixed: the ramp bench measures full scale with the real
+blocks, and every stimulus stays inside it.
+
+**Bit steps that do not add up.** In the rebuilt dac bench at tt the steps of single bits
+from rest add up to 504.5 units against 511 for the whole array moving at once. Cause: the
+parasitic is nonlinear, and the preamplifier's pair adds the most capacitance when it is
+balanced, as it is after a small step. A model that adds up single-bit steps would read full
+scale 1.3% low, so the ramp bench measures the channel's gain with every split half moving.
+
+## Block benches
+
+**No operating point for the preamplifier's small-signal runs.** The rebuilt comparator
+bench's op, ac and noise runs failed at ff, because the top plates float in hold. Fix: the
+window is held open for those runs, so the switches tie the plates to the input.
+
+**Transient run twice.** The rebuilt switch bench took twice its time. Cause: ngspice in
+batch mode runs the transient again when a deck has netlist .meas lines and a control
+block that runs the analysis. Fix: the switch bench ends its control block with quit.
