@@ -24,8 +24,11 @@ vinn_src inn_src 0 pwl(0 {vcm - vlow/2} {first} {vcm - vlow/2} {first + span} {v
 .csparam tstop = {tstop}
 .save v(qvalid) v(qchannel) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(inp_src) v(inn_src) i(vdda_src) i(vref_src)
 .control
-tran 20p $&tstop
+set num_threads=1
+tran 20p $&tstop 0 1n
 wrdata words.txt v(qvalid) v(qchannel) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 wrdata input.txt v(inp_src) v(inn_src)
+rusage all
+shell exec awk -f $ROOT/benches/cpu_seconds.awk
 .endc
 .end

@@ -1,7 +1,7 @@
 """levels bench: 16 DC levels inside +-0.72 V, each its own run of the whole converter.
 
 Each run lasts until channel B's first valid word; the first valid word of each channel
-is its code for that level. Up to four runs go at once, each in its own folder.
+is its code for that level. Each run has its own folder.
 """
 
 import concurrent.futures
@@ -18,7 +18,10 @@ from measure import fit, words  # noqa: E402
 
 LEVELS = np.linspace(-0.70, 0.70, 16)
 STOP = 155e-9
-WORKERS = 4
+
+# ngspice processes side by side. signoff counts this command as one run of its pool, and
+# its three corners start with the convert runs, so the levels run one after another.
+PROCESSES = 1
 
 
 def body(level, folder):
@@ -27,8 +30,10 @@ vinp_src inp_src 0 {{vcm + {level:.6f}/2}}
 vinn_src inn_src 0 {{vcm - {level:.6f}/2}}
 .save v(qvalid) v(qchannel) {' '.join(f'v(q{bit})' for bit in range(9, -1, -1))}
 .control
-tran 20p {STOP}
+set num_threads=1
+tran 20p {STOP} 0 {whole.MAX_STEP}
 wrdata {folder}/words.txt v(qvalid) v(qchannel) {' '.join(f'v(q{bit})' for bit in range(9, -1, -1))}
+rusage all
 .endc"""
 
 
@@ -41,7 +46,7 @@ def convert(index, level, top, vdd):
 
 def main():
     top, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(min(PROCESSES, len(LEVELS))) as pool:
         codes = list(pool.map(lambda pair: convert(*pair, top, vdd), enumerate(LEVELS)))
     for level, (code_a, code_b) in zip(LEVELS, codes):
         print(f"level {level:+.4f} V: A {code_a} B {code_b}")

@@ -2,12 +2,16 @@
 
 The search runs as a tester would run it once, at 1.2 V and 27 C, on this corner's
 process and mismatch: one continuous ngspice session in which the input moves between
-conversions, a coarse code at zero input, then bisection to 1/8 LSB for each channel.
-The trim codes round the difference of the two offsets. A second session, at the
-corner's own supply and temperature with the codes on the offset pins, repeats the
-search and gives the offset left between the channels.
+conversions. The trim codes round the difference of the two offsets, and the logic
+subtracts them from the words, so at 1.2 V and 27 C the trimmed offset is the searched
+offset less the codes. Where the corner's supply or temperature differ, a confirming
+session with the codes on the offset pins repeats the search there. A mismatch sample
+is confirmed at both ends of the operating range instead, so that its offset drift after
+the trim counts. offset_lsb is the worst of the sessions.
 """
 
+import concurrent.futures
+import math
 import os
 import subprocess
 import sys
@@ -20,8 +24,15 @@ from measure import search  # noqa: E402
 
 CLOCK = 1 / 240e6
 READ_AFTER = 1e-9            # after the edge that marks a word valid
-MAX_CONVERSIONS = 10         # per channel and session
+MAX_CONVERSIONS = 12         # per channel and session
 TEST_VDD, TEST_TEMP = 1.2, 27
+
+# a mismatch sample's trim is checked at both ends of the operating range
+SAMPLE_CONDITIONS = ((1.08, -40), (1.32, 105))
+
+# ngspice processes side by side: a mismatch sample's two confirming sessions run together,
+# because the trim commands come last in signoff's pool and set the end of the run.
+PROCESSES = 2
 
 
 class Session:
@@ -55,7 +66,7 @@ class Session:
     def run_to(self, time):
         self.command("delete all")
         self.command(f"stop when time > {time:.6e}")
-        self.command("resume" if self.started else f"tran 20p {(24 * MAX_CONVERSIONS + 40) * CLOCK:.4e}")
+        self.command("resume" if self.started else f"tran 20p {(24 * MAX_CONVERSIONS + 40) * CLOCK:.4e} 0 {whole.MAX_STEP}")
         self.started = True
 
     def word(self, vdd):
@@ -87,14 +98,17 @@ class Session:
         self.log.close()
 
 
-def body(off_a, off_b, vdd=None, temp=None):
-    lines = [whole.offset_sources(off_a, off_b)]
-    if vdd is not None:
-        lines += [f".param vdd = {vdd}", f".temp {temp}"]
-    lines += ["vdiff_src diff 0 0",
-              "binp_src inp_src 0 v={vcm} + v(diff)/2",
-              "binn_src inn_src 0 v={vcm} - v(diff)/2",
-              ".save v(qvalid) v(qchannel) " + " ".join(f"v(q{bit})" for bit in range(9, -1, -1))]
+def body(off_a, off_b, vdd, temp):
+    lines = [whole.offset_sources(off_a, off_b),
+             f".param vdd = {vdd}",
+             f".temp {temp}",
+             "vdiff_src diff 0 0",
+             "binp_src inp_src 0 v={vcm} + v(diff)/2",
+             "binn_src inn_src 0 v={vcm} - v(diff)/2",
+             ".save v(qvalid) v(qchannel) " + " ".join(f"v(q{bit})" for bit in range(9, -1, -1)),
+             ".control",
+             "set num_threads=1",
+             ".endc"]
     return "\n".join(lines)
 
 
@@ -102,7 +116,8 @@ def search_both(folder, lsb, vdd, deck_body):
     """Both channels' searches in one session. A channel's word leaves on the edge that
     starts its next track, and the other channel tracks twelve counts later, so the input
     is moved for a channel as soon as its word is read."""
-    finders = {0: search.StepSearch(lsb), 1: search.StepSearch(lsb)}
+    finders = {0: search.StepSearch(lsb, max_conversions=MAX_CONVERSIONS),
+               1: search.StepSearch(lsb, max_conversions=MAX_CONVERSIONS)}
     session = Session(folder, deck_body)
     try:
         session.set_input(finders[0].next_input())
@@ -122,26 +137,54 @@ def search_both(folder, lsb, vdd, deck_body):
                 session.set_input(finder.next_input())
         else:
             raise search.SearchError(f"the search did not finish in {MAX_CONVERSIONS} conversions a channel")
+        session.command("rusage all")
     finally:
         session.close()
     return finders[0], finders[1]
 
 
+def conditions(vdd, temp, sample):
+    """Supply and temperature of each confirming session."""
+    wanted = list(SAMPLE_CONDITIONS) if sample else []
+    if not (math.isclose(vdd, TEST_VDD) and math.isclose(temp, TEST_TEMP)) and (vdd, temp) not in wanted:
+        wanted.append((vdd, temp))
+    return wanted
+
+
+def report(where, found_a, found_b, code_a, code_b):
+    """Print one session's result; returns the offset left between the channels."""
+    left = abs((found_a.offset_lsb - code_a) - (found_b.offset_lsb - code_b))
+    print(f"{where}: offset A {found_a.offset_lsb:+.3f} LSB, B {found_b.offset_lsb:+.3f} LSB, "
+          f"trimmed {left:.3f} LSB, conversions A {found_a.conversions}, B {found_b.conversions}")
+    return left
+
+
 def main():
     top = Path(os.environ["SIGNOFF_DIR"])
     vdd, temp, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VREF"])
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
     lsb = 2 * vref * 511 / 512 / 1024 / 1.045        # nominal, with Cp at 4.5% of C_total
 
+    # search
     found_a, found_b = search_both(top / "search", lsb, TEST_VDD, body(0, 0, TEST_VDD, TEST_TEMP))
     code_a, code_b = search.trim_codes(found_a.offset_lsb, found_b.offset_lsb)
-    print(f"search at {TEST_VDD} V, {TEST_TEMP} C: offset A {found_a.offset_lsb:+.3f} LSB, B {found_b.offset_lsb:+.3f} LSB")
     print(f"trim codes: A {code_a}, B {code_b}")
+    worst = report(f"search at {TEST_VDD} V, {TEST_TEMP} C", found_a, found_b, code_a, code_b)
 
-    left_a, left_b = search_both(top / "trimmed", lsb, vdd, body(code_a, code_b))
-    print(f"trimmed at {vdd} V, {temp} C: offset A {left_a.offset_lsb:+.3f} LSB, B {left_b.offset_lsb:+.3f} LSB")
-    print(f"offset_a_lsb = {left_a.offset_lsb:.4f}")
-    print(f"offset_b_lsb = {left_b.offset_lsb:.4f}")
-    print(f"offset_lsb = {abs(left_a.offset_lsb - left_b.offset_lsb):.4f}")
+    # confirming sessions, codes on the offset pins
+    def confirm(condition):
+        supply, degrees = condition
+        folder = top / f"trimmed_{supply:.2f}v_{degrees:+.0f}c"
+        return search_both(folder, lsb, supply, body(code_a, code_b, supply, degrees))
+
+    wanted = conditions(vdd, temp, sample)
+    if wanted:
+        with concurrent.futures.ThreadPoolExecutor(min(PROCESSES, len(wanted))) as pool:
+            results = list(pool.map(confirm, wanted))
+        for (supply, degrees), (left_a, left_b) in zip(wanted, results):
+            worst = max(worst, report(f"trimmed at {supply:g} V, {degrees:g} C", left_a, left_b, 0, 0))
+
+    print(f"offset_lsb = {worst:.4f}")
     print(whole.cpu_line())
 
 

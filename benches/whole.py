@@ -11,6 +11,11 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# Largest transient step. Without it ngspice takes the 20 ps print step as its largest
+# step, which costs half as many time points again for the same codes.
+MAX_STEP = "1n"
+
 # lines of an ngspice log that void its run. 'Too many iterations without convergence'
 # is not one of them: in pipe mode ngspice prints it when the first 'stop when' halts
 # the tran command (trim logs), and each later stop is printed without it.

@@ -1,8 +1,10 @@
 """The tester's offset search: find where a channel's word steps from 511 to 512.
 
-A first conversion at zero input gives a coarse code c, which places the step within
-one LSB of (511.5 - c) LSB. Bisection then halves that bracket per conversion. With
-averaged words (a noisy channel), the step is where the mean word passes 511.5.
+A first conversion at zero input gives a coarse code c, which puts the step near
+(511.5 - c) LSB. Bisection then works in a window of two LSB around that estimate,
+so four more conversions reach 1/8 LSB. Each input converted bounds the step on one
+side, and a word that puts the step outside the window moves it. With averaged words
+(a noisy channel), the step is where the mean word passes 511.5.
 """
 
 import math
@@ -16,20 +18,23 @@ class SearchError(RuntimeError):
 
 
 class StepSearch:
-    """Search of one channel. Ask next_input(), convert there, give the word to record()."""
+    """Search of one channel. Ask next_input(), convert there, give the word to record().
 
-    def __init__(self, lsb, steps=3, max_shifts=3):
-        if not lsb > 0 or steps < 1:
-            raise ValueError("the search needs a positive LSB and one step at least")
-        self.lsb, self.steps, self.shifts_left = lsb, steps, max_shifts
-        self.phase, self.pending = "coarse", 0.0
-        self.low = self.high = None
-        self.shifted = 0
+    below and above are inputs that were converted and read below and above the step.
+    The window is where the words put the step. The search ends once below and above
+    lie within resolution LSB of each other, and fails after max_conversions.
+    """
+
+    def __init__(self, lsb, resolution=1 / 8, window=2, max_conversions=12):
+        if not lsb > 0 or not 0 < resolution < 1 <= window or max_conversions < 2:
+            raise ValueError("the search needs a positive LSB, a resolution finer than one LSB and a window of one LSB at least")
+        self.lsb, self.resolution, self.window = lsb, resolution, window
+        self.max_conversions = max_conversions
+        self.below = self.above = None
+        self.guess = None
+        self.pending = 0.0
         self.conversions = 0
-
-    @property
-    def done(self):
-        return self.phase == "done"
+        self.done = False
 
     def next_input(self):
         if self.done:
@@ -37,56 +42,73 @@ class StepSearch:
         return self.pending
 
     def record(self, word):
+        if self.done:
+            raise SearchError("the search has finished")
         if not math.isfinite(word):
             raise SearchError(f"word {word} is no number")
         self.conversions += 1
-        above = word >= TARGET
-        if self.phase == "coarse":
-            self._bracket((TARGET - 0.5 - word) * self.lsb)
-        elif self.phase == "bisect":
-            if above:
-                self.high, self.moved_high = self.pending, True
-            else:
-                self.low, self.moved_low = self.pending, True
-            self.taken += 1
-            if self.taken < self.steps:
-                self.pending = 0.5 * (self.low + self.high)
-            elif self.moved_low and self.moved_high:
-                self.phase = "done"
-            else:
-                # Every answer pointed one way: test the edge that never moved.
-                self.phase = "edge"
-                self.pending = self.start_high if self.moved_low else self.start_low
-        elif self.phase == "edge":
-            at_high = self.pending == self.start_high
-            direction = 1 if at_high else -1
-            if at_high == above:
-                self.phase = "done"
-            elif self.shifted == -direction:
-                # The edge answered both ways from the two brackets that share it, so the
-                # step lies at the edge, within what the channel's history moves it.
-                self.low = self.high = self.pending
-                self.phase = "done"
-            elif not self.shifts_left:
-                raise SearchError("the step is not within the searched range")
-            else:
-                self.shifts_left -= 1
-                self.shifted = direction
-                self._bracket(self.start_high if at_high else self.start_low - self.lsb)
+        volts = self.pending
+        if word >= TARGET:
+            self.above = volts
         else:
-            raise SearchError("the search has finished")
+            self.below = volts
 
-    def _bracket(self, low):
-        self.phase, self.taken = "bisect", 0
-        self.low, self.high = self.start_low, self.start_high = low, low + self.lsb
-        self.moved_low = self.moved_high = False
-        self.pending = 0.5 * (self.low + self.high)
+        # where this word puts the step
+        estimate = volts + (TARGET - word) * self.lsb
+        if self.guess is None:
+            self._center(estimate, self.window)
+        elif self._contradicts(estimate):
+            # A word next to the step places it within one LSB, a farther one less well.
+            self._center(estimate, 1 if abs(word - TARGET) <= 1 else self.window)
+
+        # next input
+        low, high, low_seen, high_seen = self._bracket()
+        narrow = high - low <= self.resolution * self.lsb * (1 + 1e-9)
+        if narrow and low_seen and high_seen:
+            self.done = True
+            return
+        if self.conversions >= self.max_conversions:
+            raise SearchError(f"the step was not found in {self.conversions} conversions")
+        if narrow:
+            # one side rests on the estimate alone, so convert on that edge
+            self.pending = high if low_seen else low
+        else:
+            self.pending = 0.5 * (low + high)
+
+    def _contradicts(self, estimate):
+        low, high = self.guess
+        half = 0.5 * self.lsb
+        if estimate + half < low or estimate - half >= high:
+            return True
+        return (self.below is not None and self.below >= high) or (self.above is not None and self.above <= low)
+
+    def _center(self, estimate, window):
+        span = window * self.lsb
+        low, high = estimate - 0.5 * span, estimate + 0.5 * span
+        # keep the window on the side of the step that the conversions have shown
+        if self.below is not None and high <= self.below:
+            low, high = self.below, self.below + span
+        if self.above is not None and low >= self.above:
+            low, high = self.above - span, self.above
+        self.guess = (low, high)
+
+    def _bracket(self):
+        """The window cut by the conversions: low, high, and whether each was converted."""
+        low, high = self.guess
+        low_seen = high_seen = False
+        # rounding may leave a converted input a hair outside a window built on it
+        slack = 1e-6 * self.lsb
+        if self.below is not None and self.below >= low - slack:
+            low, low_seen = self.below, True
+        if self.above is not None and self.above <= high + slack:
+            high, high_seen = self.above, True
+        return low, high, low_seen, high_seen
 
     @property
     def step_volts(self):
         if not self.done:
             raise SearchError("the search has not finished")
-        return 0.5 * (self.low + self.high)
+        return 0.5 * (self.below + self.above)
 
     @property
     def offset_lsb(self):

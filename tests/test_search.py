@@ -30,7 +30,7 @@ def test_finds_the_step_to_an_eighth(step_at):
     finder = run(converter(step_at))
     assert abs(finder.step_volts - step_at) <= LSB / 8
     assert finder.offset_lsb == pytest.approx(-step_at / LSB, abs=1 / 8)
-    assert finder.conversions <= 6
+    assert finder.conversions == 5
 
 
 def test_offset_sign():
@@ -39,14 +39,18 @@ def test_offset_sign():
 
 
 def test_noisy_channel_with_averaging():
-    step_at = 2.3e-3
-    misses = []
-    for seed in range(8):
+    """64 conversions a point, as the model's search averages them."""
+    steps = np.append(2.3e-3, np.random.default_rng(7).uniform(-6 * LSB, 6 * LSB, 39))
+    misses, points = [], []
+    for seed, step_at in enumerate(steps):
         finder = run(converter(step_at, noise=0.26, seed=seed), average=64)
         misses.append(abs(finder.step_volts - step_at) / LSB)
-    assert max(misses) < 0.25
-    single = [abs(run(converter(step_at, noise=0.26, seed=seed)).step_volts - step_at) / LSB for seed in range(8)]
-    assert max(single) > max(misses)
+        points.append(finder.conversions)
+    assert np.mean(np.array(misses) <= 1 / 8) >= 0.9
+    assert np.median(points) == 5
+    single = [abs(run(converter(step_at, noise=0.26, seed=seed)).step_volts - step_at) / LSB
+              for seed, step_at in enumerate(steps)]
+    assert np.median(single) > np.median(misses)
 
 
 def test_trim_codes_round_the_difference():
@@ -88,4 +92,66 @@ def test_step_at_a_bracket_edge_with_history():
         return math.floor(volts / LSB + 512)
     finder = run(convert)
     assert abs(finder.step_volts) <= LSB / 8
-    assert finder.conversions <= 10
+    assert finder.conversions == 5
+
+
+def history_converter(step_at, first):
+    """Exactly at the step the word alternates, starting from first."""
+    last = [1023 - first]
+
+    def convert(volts):
+        if abs(volts - step_at) < 1e-12:
+            last[0] = 1023 - last[0]
+            return last[0]
+        return math.floor((volts - step_at) / LSB + 512)
+    return convert
+
+
+# the coarse point, window edges and bisection points of the searches these steps start
+@pytest.mark.parametrize("step_at", [0.0, -LSB, LSB, 0.5 * LSB, -1.5 * LSB, 1.5 * LSB, 0.75 * LSB, -0.25 * LSB])
+@pytest.mark.parametrize("first", [511, 512])
+def test_step_exactly_at_a_bracket_edge(step_at, first):
+    finder = run(history_converter(step_at, first))
+    assert abs(finder.step_volts - step_at) <= LSB / 8
+    assert finder.conversions <= 6
+
+
+@pytest.mark.parametrize("step_at", [10 * LSB, -10.3 * LSB, 20.6 * LSB])
+@pytest.mark.parametrize("bend", [1.5, -1.2, 3.0])
+def test_step_outside_the_coarse_bracket(step_at, bend):
+    """A smooth bow shifts the codes far from the step, so the coarse word misplaces it."""
+    def convert(volts):
+        distance = (volts - step_at) / LSB
+        return math.floor(distance + 512 + bend * (1 - math.exp(-(distance / 4) ** 2)))
+    coarse = convert(0.0)
+    assert not (511 - coarse) * LSB < step_at <= (512 - coarse) * LSB
+    finder = run(convert)
+    assert abs(finder.step_volts - step_at) <= LSB / 8
+    assert finder.conversions <= 9
+
+
+def test_gain_error_costs_few_conversions():
+    generator = np.random.default_rng(3)
+    counts = []
+    for step_at in generator.uniform(-25 * LSB, 25 * LSB, 200):
+        finder = run(lambda volts: math.floor((volts - step_at) / (1.03 * LSB) + 512))
+        counts.append(finder.conversions)
+    assert np.mean(counts) < 5.5
+    assert max(counts) <= finder.max_conversions
+
+
+def test_no_step_fails_in_bounded_conversions():
+    finder = search.StepSearch(LSB, max_conversions=12)
+    with pytest.raises(search.SearchError):
+        while True:
+            finder.next_input()
+            finder.record(0)
+    assert finder.conversions == 12
+
+
+def test_finished_search_takes_no_more_words():
+    finder = run(converter(0.2e-3))
+    with pytest.raises(search.SearchError):
+        finder.next_input()
+    with pytest.raises(search.SearchError):
+        finder.record(512)
