@@ -2,13 +2,26 @@
 
 PYTHON ?= python3
 COSIM := build/cosim/yucta_cosim.so
+GDS := build/layout/frontend.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 RTL := rtl/yucta_cosim.v rtl/sar_channel.sv rtl/sequencer.sv
 
-.PHONY: all cosim test convert sweep-comparator crossed clean
+.PHONY: all cosim layout layout-picture test convert sweep-comparator sweep-ramp crossed clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)
+
+layout: $(GDS)
+
+# the front end drawn from the kit's PCells, and its picture for the documents
+$(GDS): layout/frontend.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/frontend.py > build/layout/frontend.log 2>&1 || { tail -20 build/layout/frontend.log; exit 1; }
+	test -s $@
+
+layout-picture: $(GDS)
+	$(KLAYOUT) -r layout/plot.py
 
 # vlnggen names the library after the first .v file and builds in the current folder
 $(COSIM): $(RTL)
@@ -18,7 +31,7 @@ $(COSIM): $(RTL)
 	@# the d_cosim vectors in the decks list stream, control_a, control_b in this order
 	test "$$(grep -o 'VL_DATA([0-9]*,[a-z_]*' build/cosim/yucta_cosim_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ')" = "stream control_a control_b "
 
-test: cosim
+test: cosim layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/frontend.toml
 	signoff run signoff/yucta.toml
@@ -30,10 +43,14 @@ convert: cosim
 
 # Longer runs outside CI, each recorded under doc/ with the command that made it
 
-# comparator offset over 30 mismatch samples at typical
+# comparator offset, and skew, gain and delay spread, over 30 mismatch samples at typical
 sweep-comparator:
 	signoff sim signoff/yucta.toml comparator --corner tt_1v20_27c --samples 30 --out build/sweep/comparator -j 2
-	$(PYTHON) benches/sweep.py --samples 30 --runs build/sweep/comparator --page doc/sweeps/comparator_offset.md --design "commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) benches/sweep.py comparator --design "commit $$(git rev-parse --short HEAD)"
+
+sweep-ramp:
+	signoff sim signoff/yucta.toml ramp --corner tt_1v20_27c --samples 30 --out build/sweep/ramp -j 8
+	$(PYTHON) benches/sweep.py ramp --cores 8 --design "commit $$(git rev-parse --short HEAD)"
 
 # the block benches at the crossed corners (benches/crossed.toml)
 crossed:

@@ -91,7 +91,7 @@ vdiff_src diff 0 pwl(
 + {e14 - 3.5n} {-lo - lead} {e14 + 1.5n} {-lo + tail}
 + {e14 + 1.9n} {-full} {e14 + 3n} {-full}
 + {e15 - 3.5n} {-lo - lead} {e15 + 1.5n} {-lo + tail}
-+ {tstop} {-lo + tail})
++ {e15 + 1.9n} {full} {tstop} {full})
 binp_src inp_src 0 v={vcm} + v(diff)/2
 binn_src inn_src 0 v={vcm} - v(diff)/2
 rinp inp_src vinp 50
@@ -125,25 +125,27 @@ xdac_b top_pb top_nb qa8 qb8 qa7 qb7 qa6 qb6 qa5 qb5 qa4 qb4 qa3 qb3 qa2 qb2 qa1
 + ma8 mb8 ma7 mb7 ma6 mb6 ma5 mb5 ma4 mb4 ma3 mb3 ma2 mb2 ma1 mb1 n0_b vssa cdac
 xpre_b top_pb top_nb hold_b prep_b pren_b vdda vssa preamp
 
-* held value one cycle after each sampling edge
+* Held values are read 1.95 ns after each sampling edge, once the input has reached the far
+* end and before the other channel's track opens, so that the two samples of a level see
+* the same input through the off switch.
 btop_a top_a 0 v=v(top_pa) - v(top_na)
 btop_b top_b 0 v=v(top_pb) - v(top_nb)
-.meas tran held_a0 find v(top_a) at={5*tclk}
-.meas tran held_a1 find v(top_a) at={9*tclk}
-.meas tran held_a2 find v(top_a) at={13*tclk}
-.meas tran held_a3 find v(top_a) at={17*tclk}
-.meas tran held_a4 find v(top_a) at={21*tclk}
-.meas tran held_a5 find v(top_a) at={25*tclk}
-.meas tran held_a6 find v(top_a) at={29*tclk}
-.meas tran held_a7 find v(top_a) at={33*tclk}
-.meas tran held_b0 find v(top_b) at={7*tclk}
-.meas tran held_b1 find v(top_b) at={11*tclk}
-.meas tran held_b2 find v(top_b) at={15*tclk}
-.meas tran held_b3 find v(top_b) at={19*tclk}
-.meas tran held_b4 find v(top_b) at={23*tclk}
-.meas tran held_b5 find v(top_b) at={27*tclk}
-.meas tran held_b6 find v(top_b) at={31*tclk}
-.meas tran held_b7 find v(top_b) at={35*tclk}
+.meas tran held_a0 find v(top_a) at={4*tclk + edge + 1.95n}
+.meas tran held_a1 find v(top_a) at={8*tclk + edge + 1.95n}
+.meas tran held_a2 find v(top_a) at={12*tclk + edge + 1.95n}
+.meas tran held_a3 find v(top_a) at={16*tclk + edge + 1.95n}
+.meas tran held_a4 find v(top_a) at={20*tclk + edge + 1.95n}
+.meas tran held_a5 find v(top_a) at={24*tclk + edge + 1.95n}
+.meas tran held_a6 find v(top_a) at={28*tclk + edge + 1.95n}
+.meas tran held_a7 find v(top_a) at={32*tclk + edge + 1.95n}
+.meas tran held_b0 find v(top_b) at={6*tclk + edge + 1.95n}
+.meas tran held_b1 find v(top_b) at={10*tclk + edge + 1.95n}
+.meas tran held_b2 find v(top_b) at={14*tclk + edge + 1.95n}
+.meas tran held_b3 find v(top_b) at={18*tclk + edge + 1.95n}
+.meas tran held_b4 find v(top_b) at={22*tclk + edge + 1.95n}
+.meas tran held_b5 find v(top_b) at={26*tclk + edge + 1.95n}
+.meas tran held_b6 find v(top_b) at={30*tclk + edge + 1.95n}
+.meas tran held_b7 find v(top_b) at={34*tclk + edge + 1.95n}
 
 * control
 .csparam tstop = {tstop}

@@ -43,8 +43,10 @@ def main():
     for path, nodes in SWITCHES.items():
         outside = dict(zip(ports, nodes))
 
+        # The front end is simulated extracted, as one flat cell whose inner nets are named
+        # as in the schematic with the instance joined by an underscore (xswpa_gate).
         def node(name):
-            return f"v({outside.get(name, f'{path}.{name}')})"
+            return f"v({outside.get(name, f'{path}_{name}')})"
         tag = path.replace("xdut.xfront.", "")
         stress, junction = [], []
         for name, drain, gate, source, bulk, kind in found:

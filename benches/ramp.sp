@@ -120,7 +120,7 @@ vdiff_src diff 0 pwl(
 + {e22 - 3.5n} {-lo - lead} {e22 + 1.5n} {-lo + tail}
 + {e22 + 1.9n} {-full} {e22 + 3n} {-full}
 + {e23 - 3.5n} {-lo - lead} {e23 + 1.5n} {-lo + tail}
-+ {tstop} {-lo + tail})
++ {e23 + 1.9n} {full} {tstop} {full})
 binp_src inp_src 0 v={vcm} + v(diff)/2
 binn_src inn_src 0 v={vcm} - v(diff)/2
 rinp inp_src vinp 50
@@ -167,57 +167,158 @@ xdut vinp vinn clk vref
 + i_b_nb5 i_b_na4 i_b_nb4 i_b_na3 i_b_nb3 i_b_na2 i_b_nb2 i_b_na1 i_b_nb1 i_b_n0
 + outp_b outn_b vdda vssa yucta
 
-* held value one cycle after each sampling edge, and after the array's step one cycle later
+* Held values are read 1.95 ns after each sampling edge, once the input has reached the far
+* end and before the other channel's track opens, so that the two samples of a level see the
+* same input through the off switch and its feedthrough drops out of their difference. A second read just before the array steps, with
+* the input moved on, gives each channel's feedthrough, and the step read two cycles after
+* the edge is corrected by it.
 btop_a top_a 0 v=v(xdut.top_pa) - v(xdut.top_na)
 btop_b top_b 0 v=v(xdut.top_pb) - v(xdut.top_nb)
-.meas tran held_a0 find v(top_a) at={5*tclk}
+binput input 0 v=v(vinp) - v(vinn)
+.meas tran held_a0 find v(top_a) at={4*tclk + edge + 1.95n}
+.meas tran late_a0 find v(top_a) at={4*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_a0 find v(top_a) at={6*tclk}
-.meas tran held_a1 find v(top_a) at={9*tclk}
+.meas tran in_held_a0 find v(input) at={4*tclk + edge + 1.95n}
+.meas tran in_late_a0 find v(input) at={4*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_a0 find v(input) at={6*tclk}
+.meas tran held_a1 find v(top_a) at={8*tclk + edge + 1.95n}
+.meas tran late_a1 find v(top_a) at={8*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_a1 find v(top_a) at={10*tclk}
-.meas tran held_a2 find v(top_a) at={13*tclk}
+.meas tran in_held_a1 find v(input) at={8*tclk + edge + 1.95n}
+.meas tran in_late_a1 find v(input) at={8*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_a1 find v(input) at={10*tclk}
+.meas tran held_a2 find v(top_a) at={12*tclk + edge + 1.95n}
+.meas tran late_a2 find v(top_a) at={12*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_a2 find v(top_a) at={14*tclk}
-.meas tran held_a3 find v(top_a) at={17*tclk}
+.meas tran in_held_a2 find v(input) at={12*tclk + edge + 1.95n}
+.meas tran in_late_a2 find v(input) at={12*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_a2 find v(input) at={14*tclk}
+.meas tran held_a3 find v(top_a) at={16*tclk + edge + 1.95n}
+.meas tran late_a3 find v(top_a) at={16*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_a3 find v(top_a) at={18*tclk}
-.meas tran held_a4 find v(top_a) at={21*tclk}
+.meas tran in_held_a3 find v(input) at={16*tclk + edge + 1.95n}
+.meas tran in_late_a3 find v(input) at={16*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_a3 find v(input) at={18*tclk}
+.meas tran held_a4 find v(top_a) at={20*tclk + edge + 1.95n}
+.meas tran late_a4 find v(top_a) at={20*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_a4 find v(top_a) at={22*tclk}
-.meas tran held_a5 find v(top_a) at={25*tclk}
+.meas tran in_held_a4 find v(input) at={20*tclk + edge + 1.95n}
+.meas tran in_late_a4 find v(input) at={20*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_a4 find v(input) at={22*tclk}
+.meas tran held_a5 find v(top_a) at={24*tclk + edge + 1.95n}
+.meas tran late_a5 find v(top_a) at={24*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_a5 find v(top_a) at={26*tclk}
-.meas tran held_a6 find v(top_a) at={29*tclk}
+.meas tran in_held_a5 find v(input) at={24*tclk + edge + 1.95n}
+.meas tran in_late_a5 find v(input) at={24*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_a5 find v(input) at={26*tclk}
+.meas tran held_a6 find v(top_a) at={28*tclk + edge + 1.95n}
+.meas tran late_a6 find v(top_a) at={28*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_a6 find v(top_a) at={30*tclk}
-.meas tran held_a7 find v(top_a) at={33*tclk}
+.meas tran in_held_a6 find v(input) at={28*tclk + edge + 1.95n}
+.meas tran in_late_a6 find v(input) at={28*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_a6 find v(input) at={30*tclk}
+.meas tran held_a7 find v(top_a) at={32*tclk + edge + 1.95n}
+.meas tran late_a7 find v(top_a) at={32*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_a7 find v(top_a) at={34*tclk}
-.meas tran held_a8 find v(top_a) at={37*tclk}
+.meas tran in_held_a7 find v(input) at={32*tclk + edge + 1.95n}
+.meas tran in_late_a7 find v(input) at={32*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_a7 find v(input) at={34*tclk}
+.meas tran held_a8 find v(top_a) at={36*tclk + edge + 1.95n}
+.meas tran late_a8 find v(top_a) at={36*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_a8 find v(top_a) at={38*tclk}
-.meas tran held_a9 find v(top_a) at={41*tclk}
+.meas tran in_held_a8 find v(input) at={36*tclk + edge + 1.95n}
+.meas tran in_late_a8 find v(input) at={36*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_a8 find v(input) at={38*tclk}
+.meas tran held_a9 find v(top_a) at={40*tclk + edge + 1.95n}
+.meas tran late_a9 find v(top_a) at={40*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_a9 find v(top_a) at={42*tclk}
-.meas tran held_a10 find v(top_a) at={45*tclk}
+.meas tran in_held_a9 find v(input) at={40*tclk + edge + 1.95n}
+.meas tran in_late_a9 find v(input) at={40*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_a9 find v(input) at={42*tclk}
+.meas tran held_a10 find v(top_a) at={44*tclk + edge + 1.95n}
+.meas tran late_a10 find v(top_a) at={44*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_a10 find v(top_a) at={46*tclk}
-.meas tran held_a11 find v(top_a) at={49*tclk}
+.meas tran in_held_a10 find v(input) at={44*tclk + edge + 1.95n}
+.meas tran in_late_a10 find v(input) at={44*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_a10 find v(input) at={46*tclk}
+.meas tran held_a11 find v(top_a) at={48*tclk + edge + 1.95n}
+.meas tran late_a11 find v(top_a) at={48*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_a11 find v(top_a) at={50*tclk}
-.meas tran held_b0 find v(top_b) at={7*tclk}
+.meas tran in_held_a11 find v(input) at={48*tclk + edge + 1.95n}
+.meas tran in_late_a11 find v(input) at={48*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_a11 find v(input) at={50*tclk}
+.meas tran held_b0 find v(top_b) at={6*tclk + edge + 1.95n}
+.meas tran late_b0 find v(top_b) at={6*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_b0 find v(top_b) at={8*tclk}
-.meas tran held_b1 find v(top_b) at={11*tclk}
+.meas tran in_held_b0 find v(input) at={6*tclk + edge + 1.95n}
+.meas tran in_late_b0 find v(input) at={6*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_b0 find v(input) at={8*tclk}
+.meas tran held_b1 find v(top_b) at={10*tclk + edge + 1.95n}
+.meas tran late_b1 find v(top_b) at={10*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_b1 find v(top_b) at={12*tclk}
-.meas tran held_b2 find v(top_b) at={15*tclk}
+.meas tran in_held_b1 find v(input) at={10*tclk + edge + 1.95n}
+.meas tran in_late_b1 find v(input) at={10*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_b1 find v(input) at={12*tclk}
+.meas tran held_b2 find v(top_b) at={14*tclk + edge + 1.95n}
+.meas tran late_b2 find v(top_b) at={14*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_b2 find v(top_b) at={16*tclk}
-.meas tran held_b3 find v(top_b) at={19*tclk}
+.meas tran in_held_b2 find v(input) at={14*tclk + edge + 1.95n}
+.meas tran in_late_b2 find v(input) at={14*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_b2 find v(input) at={16*tclk}
+.meas tran held_b3 find v(top_b) at={18*tclk + edge + 1.95n}
+.meas tran late_b3 find v(top_b) at={18*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_b3 find v(top_b) at={20*tclk}
-.meas tran held_b4 find v(top_b) at={23*tclk}
+.meas tran in_held_b3 find v(input) at={18*tclk + edge + 1.95n}
+.meas tran in_late_b3 find v(input) at={18*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_b3 find v(input) at={20*tclk}
+.meas tran held_b4 find v(top_b) at={22*tclk + edge + 1.95n}
+.meas tran late_b4 find v(top_b) at={22*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_b4 find v(top_b) at={24*tclk}
-.meas tran held_b5 find v(top_b) at={27*tclk}
+.meas tran in_held_b4 find v(input) at={22*tclk + edge + 1.95n}
+.meas tran in_late_b4 find v(input) at={22*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_b4 find v(input) at={24*tclk}
+.meas tran held_b5 find v(top_b) at={26*tclk + edge + 1.95n}
+.meas tran late_b5 find v(top_b) at={26*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_b5 find v(top_b) at={28*tclk}
-.meas tran held_b6 find v(top_b) at={31*tclk}
+.meas tran in_held_b5 find v(input) at={26*tclk + edge + 1.95n}
+.meas tran in_late_b5 find v(input) at={26*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_b5 find v(input) at={28*tclk}
+.meas tran held_b6 find v(top_b) at={30*tclk + edge + 1.95n}
+.meas tran late_b6 find v(top_b) at={30*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_b6 find v(top_b) at={32*tclk}
-.meas tran held_b7 find v(top_b) at={35*tclk}
+.meas tran in_held_b6 find v(input) at={30*tclk + edge + 1.95n}
+.meas tran in_late_b6 find v(input) at={30*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_b6 find v(input) at={32*tclk}
+.meas tran held_b7 find v(top_b) at={34*tclk + edge + 1.95n}
+.meas tran late_b7 find v(top_b) at={34*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_b7 find v(top_b) at={36*tclk}
-.meas tran held_b8 find v(top_b) at={39*tclk}
+.meas tran in_held_b7 find v(input) at={34*tclk + edge + 1.95n}
+.meas tran in_late_b7 find v(input) at={34*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_b7 find v(input) at={36*tclk}
+.meas tran held_b8 find v(top_b) at={38*tclk + edge + 1.95n}
+.meas tran late_b8 find v(top_b) at={38*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_b8 find v(top_b) at={40*tclk}
-.meas tran held_b9 find v(top_b) at={43*tclk}
+.meas tran in_held_b8 find v(input) at={38*tclk + edge + 1.95n}
+.meas tran in_late_b8 find v(input) at={38*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_b8 find v(input) at={40*tclk}
+.meas tran held_b9 find v(top_b) at={42*tclk + edge + 1.95n}
+.meas tran late_b9 find v(top_b) at={42*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_b9 find v(top_b) at={44*tclk}
-.meas tran held_b10 find v(top_b) at={47*tclk}
+.meas tran in_held_b9 find v(input) at={42*tclk + edge + 1.95n}
+.meas tran in_late_b9 find v(input) at={42*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_b9 find v(input) at={44*tclk}
+.meas tran held_b10 find v(top_b) at={46*tclk + edge + 1.95n}
+.meas tran late_b10 find v(top_b) at={46*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_b10 find v(top_b) at={48*tclk}
-.meas tran held_b11 find v(top_b) at={51*tclk}
+.meas tran in_held_b10 find v(input) at={46*tclk + edge + 1.95n}
+.meas tran in_late_b10 find v(input) at={46*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_b10 find v(input) at={48*tclk}
+.meas tran held_b11 find v(top_b) at={50*tclk + edge + 1.95n}
+.meas tran late_b11 find v(top_b) at={50*tclk + edge + tclk + tctl - 0.1n}
 .meas tran step_b11 find v(top_b) at={52*tclk}
+.meas tran in_held_b11 find v(input) at={50*tclk + edge + 1.95n}
+.meas tran in_late_b11 find v(input) at={50*tclk + edge + tclk + tctl - 0.1n}
+.meas tran in_step_b11 find v(input) at={52*tclk}
 
 * control
 .csparam tstop = {tstop}

@@ -48,8 +48,4 @@ xm9 gate vdda mid vssa sg13_lv_nmos w=8u l=0.13u
 xm10 mid trkb vssa vssa sg13_lv_nmos w=2u l=0.5u   ; 1 um2 on the sampling path
 xm11 mid trkb vdda vdda sg13_lv_pmos w=2u l=0.13u
 xcm mid vssa cap_cmim w=6u l=6u   ; damps the kick from trkb into the middle node
-
-* estimated wire and plate loads
-xcw1 bottom vssa cparasitic c=15f
-xcw2 gate vssa cparasitic c=5f
 .ends

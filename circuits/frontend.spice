@@ -11,14 +11,4 @@ xswna vinn top_na trk_a trkb_a vdda vssa bootstrap_switch
 * channel B switches
 xswpb vinp top_pb trk_b trkb_b vdda vssa bootstrap_switch
 xswnb vinn top_nb trk_b trkb_b vdda vssa bootstrap_switch
-
-* estimated wire loads, until the cell is drawn
-xwtrka trk_a vssa cparasitic c=20f     ; phase generator to both switches of a channel
-xwtrkba trkb_a vssa cparasitic c=20f
-xwholda hold_a vssa cparasitic c=10f
-xwtrkb trk_b vssa cparasitic c=20f
-xwtrkbb trkb_b vssa cparasitic c=20f
-xwholdb hold_b vssa cparasitic c=10f
-xwinp vinp vssa cparasitic c=40f       ; input pins to four switches
-xwinn vinn vssa cparasitic c=40f
 .ends frontend

@@ -6,7 +6,6 @@ xn0 clock_bar clk vssa vssa sg13_lv_nmos w=7.7u l=0.13u   ; 1 um2 path devices, 
 xp0 clock_bar clk vdda vdda sg13_lv_pmos w=7.7u l=0.13u
 xn00 clock clock_bar vssa vssa sg13_lv_nmos w=7.7u l=0.13u
 xp00 clock clock_bar vdda vdda sg13_lv_pmos w=7.7u l=0.13u
-xcw0 clock vssa cparasitic c=10f
 
 * channel A: select gate
 xn1a gated_a clock vselect_a vssa sg13_lv_nmos w=7.7u l=0.13u

@@ -26,8 +26,10 @@ xchb top_pb top_nb hold_b strobe_b
 + i_b_nb5 i_b_na4 i_b_nb4 i_b_na3 i_b_nb3 i_b_na2 i_b_nb2 i_b_na1 i_b_nb1 i_b_n0
 + outp_b outn_b vref vdda vssa channel
 
-* estimated wire loads
+* estimated wire loads outside the drawn front end
 xwclk clk vssa cparasitic c=30f        ; pad to the clock receiver
+xwinp vinp vssa cparasitic c=40f       ; input pads to the front end
+xwinn vinn vssa cparasitic c=40f
 
 * Reference decoupling: 25 pF nominal keeps 20 pF at the bcs corner, so the 0.44 pC of a DAC
 * returning to rest recovers through the 10 ohm feed in about 0.2 ns.

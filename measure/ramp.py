@@ -45,29 +45,37 @@ class Channel:
         return self.gain / self.reach
 
 
-def solve(levels, slopes, held, steps):
+def solve(levels, slopes, held, steps, settled=None):
     """One channel from its samples: input levels (V), slopes (V/s), held values (V) and the
-    top-plate steps (V) of the whole array after each hold (None where the bench has no DAC step)."""
+    top-plate steps (V) of the whole array after each hold (None where the bench has no DAC
+    step). The delays come from the held values; gain, offset and charge from the settled
+    values where they are given, else from the held ones."""
     levels, slopes, held = (np.asarray(value, float) for value in (levels, slopes, held))
+    settled = held if settled is None else np.asarray(settled, float)
+    if settled.shape != held.shape:
+        raise ValueError("held and settled values differ in length")
     if not levels.shape == slopes.shape == held.shape:
         raise ValueError("levels, slopes and held values differ in length")
-    pairs = {}
-    for level, slope, value in zip(levels, slopes, held):
+    pairs, means = {}, {}
+    for level, slope, value, final in zip(levels, slopes, held, settled):
         if slope == 0 or level == 0:
             raise ValueError("every sample needs a non-zero level and slope")
         pairs.setdefault(float(level), {})[np.sign(slope)] = (slope, value)
+        means[float(level)] = means.get(float(level), 0.0) + 0.5 * final
     if any(len(pair) != 2 for pair in pairs.values()):
         raise ValueError("every level needs one rising and one falling sample")
     if len(pairs) < 4 or len({np.sign(level) for level in pairs}) < 2:
         raise ValueError("at least four levels of both signs are needed for gain, offset and charge")
-    means = {level: 0.5 * (pair[1][1] + pair[-1][1]) for level, pair in pairs.items()}
     order = sorted(means)
     matrix = np.column_stack([order, np.ones(len(order)), np.sign(order)])
     (gain, offset, charge), *_ = np.linalg.lstsq(matrix, [means[level] for level in order], rcond=None)
+    # the delays take the gain of the values whose differences they read
+    firsts = [0.5 * (pairs[level][1][1] + pairs[level][-1][1]) for level in order]
+    (first_gain, *_), *_ = np.linalg.lstsq(matrix, firsts, rcond=None)
     delays = {}
     for level, pair in pairs.items():
         (rising, high), (falling, low) = pair[1], pair[-1]
-        delays[level] = (high - low) / (gain * (rising - falling))
+        delays[level] = (high - low) / (first_gain * (rising - falling))
     if steps is None:
         return Channel(float(gain), float(offset), float(charge), delays, float("nan"))
     steps = np.abs(np.asarray(steps, float))
@@ -125,17 +133,54 @@ def deck_parameters(deck):
     return levels, float(found["slope"])
 
 
+def feedthrough(reads):
+    """Share of the differential input that reaches the held top plates through the off
+    switches, fitted over both channels' samples from two reads while the arrays stand still.
+    The two channels are one mirrored layout, so they share it. Between the reads each held
+    value also settles as the preamplifier's pair takes its charge, which grows with the
+    held value, bends as the pair saturates and carries the residue's sign; those terms are
+    fitted for each channel beside it.
+
+    reads: for each channel (held, late, input at the held read, input at the late read)."""
+    rows, moves = [], []
+    for index, (held, late, input_held, input_late) in enumerate(reads):
+        held = np.asarray(held, float)
+        block = np.zeros((len(held), 1 + 3 * len(reads)))
+        block[:, 0] = np.asarray(input_late, float) - np.asarray(input_held, float)
+        block[:, 1 + 3 * index:4 + 3 * index] = np.column_stack([held, np.sign(held), held ** 3])
+        rows.append(block)
+        moves.append(np.asarray(late, float) - held)
+    matrix = np.vstack(rows)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError("the input did not move between the two reads of the held value in a way that sets the feedthrough apart")
+    (share, *_), *_ = np.linalg.lstsq(matrix, np.concatenate(moves), rcond=None)
+    return float(share)
+
+
 def channels_of(values, levels, slope, samples, stepped):
-    channels = {}
+    """Each channel from the bench's measures. With stepped, the settled values and the
+    array's steps are corrected for the input that moved through the off switches after
+    sampling; the delays come from the first read, where the two samples of a level saw
+    the same input."""
+    read = {}
     for name in ("a", "b"):
         try:
-            held = [values[f"held_{name}{index}"] for index in range(len(samples))]
-            steps = [values[f"step_{name}{index}"] - held[index] for index in range(len(samples))] if stepped else None
-            inputs = [levels[level] for level, _ in samples]
+            wanted = ("held", "late", "step", "in_held", "in_late", "in_step") if stepped else ("held",)
+            read[name] = {what: np.array([values[f"{what}_{name}{index}"] for index in range(len(samples))])
+                          for what in wanted}
+            inputs = np.array([levels[level] for level, _ in samples])
         except KeyError as missing:
             raise ValueError(f"the log or the deck has no {missing}") from None
-        channels[name] = solve(inputs, [slope * direction for _, direction in samples], held, steps)
-    return channels
+    slopes = [slope * direction for _, direction in samples]
+    if not stepped:
+        return {name: solve(inputs, slopes, got["held"], None) for name, got in read.items()}, None
+    share = feedthrough([(got["held"], got["late"], got["in_held"], got["in_late"]) for got in read.values()])
+    channels = {}
+    for name, got in read.items():
+        settled = got["late"] - share * (got["in_late"] - inputs)
+        steps = got["step"] - got["late"] - share * (got["in_step"] - got["in_late"])
+        channels[name] = solve(inputs, slopes, got["held"], steps, settled)
+    return channels, share
 
 
 def timing_figures(channels):
@@ -157,12 +202,12 @@ def timing_figures(channels):
 
 def front_figures(values, levels, slope):
     """The front end's bench: skew and delays from held samples alone."""
-    return timing_figures(channels_of(values, levels, slope, FRONT_SAMPLES, stepped=False))
+    return timing_figures(channels_of(values, levels, slope, FRONT_SAMPLES, stepped=False)[0])
 
 
 def bench_figures(values, vref, levels, slope):
     """Skew, delay spread, gain mismatch, stress and full scale from the ramp bench's measures."""
-    channels = channels_of(values, levels, slope, SAMPLES, stepped=True)
+    channels, coupling = channels_of(values, levels, slope, SAMPLES, stepped=True)
     stress = [value for name, value in values.items() if name.startswith("stress_")]
     junction = [value for name, value in values.items() if name.startswith("junction_")]
     if not stress or not junction:
@@ -177,6 +222,7 @@ def bench_figures(values, vref, levels, slope):
     }
     for name, channel in channels.items():
         figures[f"conversion_gain_{name}"] = channel.conversion_gain * 2 * vref * HALVES / UNITS
+    figures["feedthrough_ppm"] = coupling * 1e6
     # full scale at the input: the DAC's reach over the sampling gain
     figures["input_fullscale_v"] = min(full_scale(channel, vref)[0] / channel.gain for channel in channels.values())
     return figures

@@ -94,22 +94,38 @@ def test_bad_samples_fail():
         ramp.solve(levels, slopes, held, [0.0] * 12)
 
 
+def logged(delays, coupling=0.0, reach=0.75):
+    """The bench's measures of both channels. After each sample the input waits at the far
+    end (held read), moves on (late read) and reaches the next level (step read); the held
+    plates see coupling times each move, and channel B's moves differ from A's. Between the
+    two reads each held value also settles as the preamplifier's pair draws its charge."""
+    values = {"stress_x": 1.25, "stress_y": 1.31, "junction_x": -0.2, "junction_y": 0.05}
+    for name, delay, sign in (("a", delays[0], 1), ("b", delays[1], -1)):
+        levels, _, held = samples(delay=delay)
+        for index, (level, value) in enumerate(zip(levels, held)):
+            far = np.sign(level) * 0.76 * sign
+            late, following = 0.5 * far + 0.2 * level * abs(level), -level * sign
+            first = value + coupling * (far - level)
+            settling = -0.02 * first + 1e-3 * np.sign(first) + 0.01 * first ** 3
+            values[f"in_held_{name}{index}"], values[f"in_late_{name}{index}"] = far, late
+            values[f"in_step_{name}{index}"] = following
+            values[f"held_{name}{index}"] = first
+            values[f"late_{name}{index}"] = value + settling + coupling * (late - level)
+            values[f"step_{name}{index}"] = value + settling - np.sign(value) * reach + coupling * (following - level)
+    return values
+
+
 def test_bench_figures_from_logged_measures(tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text(".param hi = 0.68                    ; level\n.param mid = 0.34\n.param lo = 0.02\n"
                     ".param slope = 0.05e9\n")
     levels, slope = ramp.deck_parameters(deck)
     assert levels == LEVELS and slope == 0.05e9
-    values = {"stress_x": 1.25, "stress_y": 1.31, "junction_x": -0.2, "junction_y": 0.05}
-    for name, delay in (("a", 0.0), ("b", 10e-12)):
-        _, _, held = samples(delay=delay)
-        for index, value in enumerate(held):
-            values[f"held_{name}{index}"] = value
-            values[f"step_{name}{index}"] = value - np.sign(value) * 0.75
+    values = logged((0.0, 10e-12))
     figures = ramp.bench_figures(values, VREF, levels, slope)
     assert figures["skew_ps"] == pytest.approx(10, rel=1e-6)
     assert figures["delay_spread_ps"] == pytest.approx(0, abs=1e-6)
-    assert figures["gain_mismatch_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["gain_mismatch_pct"] == pytest.approx(0, abs=1e-5)
     assert figures["delay_b_m340_ps"] == pytest.approx(10, rel=1e-6)
     assert figures["stress_v"] == 1.31 and figures["forward_v"] == 0.05
     del values["held_b3"]
@@ -118,6 +134,21 @@ def test_bench_figures_from_logged_measures(tmp_path):
     deck.write_text("* no parameters\n")
     with pytest.raises(ValueError):
         ramp.deck_parameters(deck)
+
+
+def test_feedthrough_stays_out_of_gain_and_skew():
+    """1.2e-3 of the input through the off switches, with the input moving differently after
+    each channel's samples: uncorrected it reads 0.35% of gain mismatch."""
+    figures = ramp.bench_figures(logged((5e-12, 5e-12), coupling=1.2e-3), VREF, LEVELS, SLOPE)
+    assert figures["feedthrough_ppm"] == pytest.approx(1200, rel=1e-6)
+    assert figures["gain_mismatch_pct"] < 0.01
+    assert figures["skew_ps"] == pytest.approx(0, abs=1e-6)
+    values = logged((5e-12, 5e-12), coupling=1.2e-3)
+    for name in "ab":
+        for index in range(len(ramp.SAMPLES)):
+            values[f"in_late_{name}{index}"] = values[f"in_held_{name}{index}"]
+    with pytest.raises(ValueError, match="did not move"):
+        ramp.bench_figures(values, VREF, LEVELS, SLOPE)
 
 
 def test_front_end_figures_need_no_dac_step():

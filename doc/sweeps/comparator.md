@@ -5,27 +5,29 @@ top plates, behind the bootstrapped switches and with its enable from the phase 
 It finds the threshold with a bisection of nine conversions on the input and refers it to
 the top plates, so the offset below holds the mismatch of the preamplifier, both latches,
 the switches and the array. It is the top-plate difference (p minus n) at which the
-decision changes, resolved to about 0.03 mV. Each sample is its own fixed-seed mismatch draw at tt_1v20_27c,
-simulated on the schematic of the circuits of commit 6d7af04, with the first-cut bootstrapped switch.
+decision changes, resolved to about 0.03 mV.
+Each sample is its own fixed-seed mismatch draw at tt_1v20_27c, simulated on the schematic of commit 6d7af04, with the first-cut bootstrapped switch.
 
 The page was made by
 
 ```
 signoff sim signoff/yucta.toml comparator --corner tt_1v20_27c --samples 30 --out build/sweep/comparator -j 2
-python3 benches/sweep.py --samples 30 --runs build/sweep/comparator --page doc/sweeps/comparator_offset.md --design 'the circuits of commit 6d7af04, with the first-cut bootstrapped switch'
+python3 benches/sweep.py comparator --samples 30 --runs build/sweep/comparator --page doc/sweeps/comparator.md --design 'commit 6d7af04, with the first-cut bootstrapped switch'
 ```
 
 ## Summary
 
-| samples | ran | failed | mean (mV) | sigma (mV) | worst (mV) |
-|---|---|---|---|---|---|
-| 30 | 30 | 0 | +0.066 | 2.754 | +6.682 |
+30 samples, 30 ran, 0 failed. Sigma is the sample standard deviation, and worst is the value furthest from zero.
 
-Sigma is the sample standard deviation, and worst is the value furthest from zero. In LSB of 1.49 mV at the input, sigma is 1.85 LSB and the worst sample +4.48 LSB.
+| figure | mean | sigma | worst |
+|---|---|---|---|
+| offset_mv (mV) | +0.06573 | 2.754 | +6.682 |
+
+In LSB of 1.49 mV at the input, sigma is 1.85 LSB and the worst sample +4.48 LSB.
 
 ## Samples
 
-| sample | offset (mV) |
+| sample | offset_mv |
 |---|---|
 | 1 | +0.4670 |
 | 2 | -0.4961 |
