@@ -1,10 +1,12 @@
 Design review
 =============
 
-Findings R1 to R9 come from a review of the plan before design work, and C1 to C4
+Findings R1 to R9 come from a review of the plan before design work, C1 to C4
 from a second review that worked cases from the plan and the specification without
-simulating. The figures in the failing-case column are those reviews' estimates, not
-simulation results. The fix column says what the design and its benches do, or, for a part not built yet,
+simulating, and F1 to F6 from a review of the first cut, which ran the switch and dac
+benches and worked the rest by hand. The figures in the failing-case column of R1 to C4 are
+those reviews' estimates, not simulation results, and those of F1 to F6 come from the runs of
+the first cut that the last review made. The fix column says what the design and its benches do, or, for a part not built yet,
 what its plan holds. The last column names the bench or test that covers each finding
 and says where that bench still misses or is not built; those items stand in
 ``signoff/pending``.
@@ -83,3 +85,33 @@ and says where that bench still misses or is not built; those items stand in
      - high
      - Each channel's consecutive samples in the ramp bench lie at opposite ends, with the input at the far end when track starts; the switch's gate edge is slowed.
      - ramp ``stress_v`` at vdd = 1.32 V at every corner; it still misses (1.375 V worst on the schematic) and is listed in ``signoff/pending``.
+   * - F1
+     - A side whose input is below about 0.72 V turned off only when trk fell and the weak turn-off stack discharged the gate, 250 to 320 ps after a high side, so the sampling instant moved with the input (about 280 ps at mid-scale).
+     - high
+     - A local inverter from trkb lifts pgate at the edge, so every switch's gate leaves the boot capacitor at once, and a new NMOS drops the isolated gate onto the bottom plate. A high input, which stays on the boot capacitor until the bottom plate falls, turns off at about the same time because the bottom-plate pull-down is slowed to match. The switch's device stress rose with it (switch_stress stays open).
+     - ramp ``delay_spread_ps`` (largest minus smallest sampling delay of a channel over six levels on both slopes) as the project's row delay_spread, at most 20 ps at every corner; the switch bench prints the delay against input for the model.
+   * - F2
+     - Gain mismatch divided by the step of the C8 halves alone, so their own unit mismatch read as gain mismatch (0.2006% in a further draw of eight samples), and the input jumped 0.5 ns before each sampling edge.
+     - high
+     - The ramp bench steps every split half after each hold (down after a positive sample, up after a negative one) and divides each channel's sampling gain by that reach. The input runs on its slope for 3.5 ns before each edge. Each channel's gain is printed.
+     - ramp ``gain_mismatch_pct``; ``tests/test_ramp.py`` reads a synthetic channel whose C8 halves are 1% heavy as 128/255 of 1%, the array's share.
+   * - F3
+     - The block benches loaded their blocks with stand-ins (an 8/0.3 um pair and a plain switch on the DAC, the preamplifier enabled 0.15 ns after sampling), so figures taken from them missed full scale by at least 0.85%.
+     - medium
+     - The switch, comparator and dac benches instantiate the committed blocks: the switch pair on its channel's array, drivers and preamplifier, the comparator behind the switches with its enable from the phase generator's hold phase and its strobe and outputs on the kit cells, and the array loaded by the real switches and comparator. Each prints the figures that the model takes.
+     - the switch, comparator and dac block benches (``signoff sim``, not judged by a row); model_agreement once the model is built.
+   * - F4
+     - The switches sat inside the channel and the phase generator in the top, with the track routes as equal estimates, so no drawn cell held the routes that set the skew.
+     - medium
+     - One cell, ``frontend``, holds the four switches, the phase generator and the routes between them. The converter instantiates it once, it stands in ``[library] cells`` in place of its two children, and it is drawn (``layout/frontend.py``) with channel B the mirror image of channel A, so every bench simulates it extracted.
+     - the front end's own configuration (``signoff/frontend.toml``): DRC, LVS, extraction and the bench ``frontend`` on the extracted cell, and the planted fault that draws channel B's trkb route longer.
+   * - F5
+     - Offset drift after the trim was never simulated under mismatch, because the samples ran at tt where the search and the check share supply and temperature.
+     - medium
+     - In each mismatch sample the trimmed offset is also found at 1.08 V, -40 C and at 1.32 V, 105 C, and offset_lsb is the worst of the three.
+     - trim ``offset_lsb`` in the row offset_mismatch.
+   * - F6
+     - CI took 94 of its 120 minutes and 662 core-minutes on 8 cores before the extracted front end, the model and the flow were added.
+     - high
+     - Every transient takes 1 ns as its largest step, the offset search takes five conversions a channel, a confirming trim session runs only where supply or temperature differ from the search's, and the levels bench runs one level at a time while a mismatch sample's two confirming trim sessions run side by side, so that no more ngspice processes run than cores.
+     - CI's own run: ``benches/cpu_report.py`` prints each bench's CPU time, and the README's time table gives it against the budget.

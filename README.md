@@ -38,19 +38,25 @@ All figures come from the schematic (every analog block as transistors, the sequ
 
 The sign-off run ends SIGNOFF OPEN: every row that ran is met except switch_stress, and the rows of the model, the sequencer's bench and its flow wait for those parts (`signoff/pending`). signoff also noted that the ramp bench's operating point converged only through ngspice's transient fallback, so a node may start unsettled. The first sample of that bench is taken 17 ns into the run.
 
-The block benches are not part of sign-off. Their figures below come from `signoff sim signoff/yucta.toml BENCH --corner CORNER` runs made while designing, on the blocks as committed (schematic).
+The block benches are not part of sign-off. Their figures below come from `signoff sim signoff/yucta.toml BENCH --corner CORNER` runs on the schematic made while designing: the comparator and dac benches on the circuits of commit 6d7af04 (the first-cut switch), the switch bench on commit 1620582 and the phases bench on commit f73bac4 (both with the switch after the F1 repair, before the front end was drawn).
 
 | figure | value | bench, corner |
 |---|---|---|
-| preamplifier tail drain voltage | 0.194 V (at least 0.1 V asked) | comparator, ss_1v08_m40c |
-| comparator decision, strobe to SR latch, 0.25 LSB input | 953 ps (1.18 ns budget) | comparator, ss_1v08_m40c |
-| preamplifier gain | 5.4 (ff) to 6.7 (ss) | comparator, all three corners |
-| preamplifier input noise, .noise estimate | 180 to 264 uV rms (0.37 mV budget) | comparator, all three corners |
-| switch on-resistance, 1.03 V input | 124 ohm (150 ohm budget) | switch, ss_1v08_m40c |
-| clock to trkb, each channel | 103 ps (ff) to 203 ps (ss) | phases, all three corners |
-| hold phase after trkb (non-overlap) | 423 ps (ff) to 748 ps (ss) | phases, all three corners |
+| preamplifier tail drain voltage, least over the strobes | 0.192 V (at least 0.1 V asked) | comparator, ss_1v08_m40c |
+| comparator decision, strobe to SR latch, 0.25 LSB input | 883 ps (1.18 ns budget) | comparator, ss_1v08_m40c |
+| preamplifier gain | 5.36 (ff) to 6.65 (ss) | comparator, all three corners |
+| comparator input noise, .noise estimate | 180 to 264 uV rms (0.37 mV budget) | comparator, all three corners |
+| comparator offset over 30 mismatch samples | sigma 2.75 mV, worst +6.68 mV | comparator, tt_1v20_27c (`doc/sweeps/comparator.md`) |
+| switch on-resistance at 0.27 / 0.65 / 1.03 V | 82 / 97 / 114 ohm (150 ohm budget) | switch, ss_1v08_m40c |
+| single-ended sampling-delay spread, 0.27 to 1.03 V | 14.6 ps (tt), 32.5 ps (ss), 15.4 ps (ff) | switch, all three corners |
+| clock to trkb, each channel | 117 ps (ff) to 223 ps (ss) | phases, all three corners |
+| hold phase after trkb (non-overlap) | 432 ps (ff) to 784 ps (ss) | phases, all three corners |
+| top-plate parasitic as a share of C_total, real loads | 5.69% (ss) to 7.93% (ff) | dac, all three corners |
+| largest bottom-plate step, settling to 0.1 LSB | 1.81 ns (ss) | dac, ss_1v08_m40c |
 
-The offset is measured at each corner's own supply and temperature with the codes that the search found at 1.2 V and 27 C, so its drift after the tester's trim is included. The levels and convert stimuli stay inside +-0.70 V, within the DAC's full scale at every corner. The top-plate parasitic is over its 4.5% budget at every corner, which makes full scale about 0.01 V smaller than planned (see `doc/failures.md`).
+The single-ended spread of one switch is larger than the channel's differential spread that the row delay_spread judges, because a differential pair's two sides lag by the mean of their on-resistances, which changes little with the input. The crossed corners (slow transistors at 1.32 V and 105 C, fast ones at 1.08 V and -40 C, passives opposite) are in `doc/crossed_corners.md`.
+
+The trim codes come from one search at 1.2 V and 27 C. The offset left after trim is found at the corner's own supply and temperature where they differ from the search's, and in each of the four mismatch samples also at 1.08 V, -40 C and at 1.32 V, 105 C, so the drift of the channels apart after the tester's trim is judged where it can occur: at the corners without mismatch the two channels are one netlist and drift alike. The levels and convert stimuli stay inside +-0.70 V, within the DAC's full scale at every corner. The top-plate parasitic is over its 4.5% budget at every corner, which makes full scale about 0.01 V smaller than planned (see `doc/failures.md`).
 
 ## Running it
 
@@ -62,13 +68,15 @@ The tests (the measurements' unit tests, then sign-off of every configuration in
 
     make test
 
-Both need the sign-off command `signoff`, which is installed on the project's machines and is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which CI prints. They also need ngspice 45 with its Verilator co-simulation (`vlnggen`), Verilator, and Python 3 with numpy, scipy and pytest (`.ci/run` installs the Python packages).
+Both need the sign-off command `signoff`, which is installed on the project's machines and is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which CI prints. They also need ngspice 45 with its Verilator co-simulation (`vlnggen`), Verilator, KLayout with the IHP SG13G2 kit under `$PDK_ROOT` (the layout is built from its PCells), and Python 3 with numpy, scipy and pytest (`.ci/run` installs the Python packages).
 
 ## How it works
 
 Each channel samples its input on the top plates of a split binary cap_cmim DAC through two bootstrapped NMOS switches. The first decision (D9) is made on the sampled input alone. Each of the bits C8 to C1 is split into a half resting at vref and a half resting at ground, and a decision moves one half on each side in opposite directions, so the comparator's common mode stays near vcm through the conversion. C0 is one unit on each side, and only the side that the last decision names moves. The comparator is a resistively loaded NMOS preamplifier ahead of a StrongARM latch and a NAND SR latch.
 
 The sampling instant is where this design differs from a plain SAR. The track phase of each channel ends on the master clock's rising edge, passed through a shared clock receiver and two NAND gates per channel: the first gates the clock with the channel's select line, the second with its window line. The sequencer prepares select on the falling edge half a cycle ahead and opens the window at the start of track, so no sequencer output and no co-simulation bridge lies on the path that sets the instant. The two channels' paths are identical, and the skew between them is only the mismatch of these few gates and of the switches. The preamplifier's tail turns on from a non-overlapping hold phase that follows the end of track, so the input pair draws no input-dependent charge at the sampling instant.
+
+Each switch turns off on one path whatever its input. At the sampling edge a local inverter from trkb lifts the PMOS gate that ties the switch's gate to the boot capacitor, so the gate is isolated at once, and an NMOS drops it onto the bottom plate, which turns a low input off within picoseconds. A high input stays on the boot capacitor until the bottom-plate pull-down has taken the plate below vdda less a threshold, and that device is sized so that this ends at about the same time. The four switches, the phase generator and the routes between them form one cell, `frontend`, which is drawn from the kit's PCells by `layout/frontend.py` with channel B's half the mirror image of channel A's, so the trk, trkb and hold routes of the two channels are equal by construction. Every bench simulates that cell extracted (wire capacitance).
 
 One conversion takes 24 cycles of the 240 MHz clock:
 
@@ -109,21 +117,24 @@ The same budget is to be the flow's input and output delays once the sequencer g
 
 ## Benches
 
-Every bench is a plain ngspice deck or a Python command that writes its own decks, and `signoff/yucta.toml` names them. signoff supplies the models, the corner and the mismatch seed. The inputs are driven through 50 ohm from sources at the common mode `vcm`, the clock through 50 ohm with 50 ps edges, the reference through 10 ohm and each supply through 1 ohm.
+Every bench is a plain ngspice deck or a Python command that writes its own decks, and `signoff/yucta.toml` and `signoff/frontend.toml` name them. signoff supplies the models, the corner and the mismatch seed. The inputs are driven through 50 ohm from sources at the common mode `vcm`, the clock through 50 ohm with 50 ps edges, the reference through 10 ohm and each supply through 1 ohm. Every transient takes 1 ns as its largest step, because a 20 ps print step would otherwise become the largest step and cost about a third more time for the same figures.
 
 | bench | what it runs | figures |
 |---|---|---|
 | convert | the whole converter with the sequencer on a slow ramp inside +-0.70 V, eight valid words (460 ns) | fit_error_lsb, stream_errors, power_mw |
-| levels | 16 DC levels from -0.70 to +0.70 V, each its own run of the whole converter to channel B's first word (155 ns), four runs at a time | code_error_lsb |
-| ramp | both channels' front ends, DACs, drivers and comparators (the converter's own cells) sampling a piecewise ramp, each sample followed by a step of the C8 halves (119 ns) | skew_ps, gain_mismatch_pct, stress_v, forward_v, fullscale_v, cp_share |
-| trim | the tester's offset search on the whole converter in one continuous ngspice session, then the same search again with the trim codes applied | offset_lsb |
-| switch, phases, comparator, dac | block benches used while designing; no row reads them | |
+| levels | 16 DC levels from -0.70 to +0.70 V, each its own run of the whole converter to channel B's first word (155 ns), one run at a time | code_error_lsb |
+| ramp | both channels' front ends, DACs, drivers and comparators (the converter's own cells) sampling a piecewise ramp at six levels on both slopes, each sample followed by a step of every split half (217 ns) | skew_ps, delay_spread_ps, gain_mismatch_pct, stress_v, forward_v, fullscale_v, cp_share, each channel's gain and delays |
+| trim | the tester's offset search on the whole converter in one continuous ngspice session, then the trimmed offset where supply or temperature differ from the search's | offset_lsb |
+| frontend | the front end alone, each switch loaded by its channel's array and preamplifier, sampling a piecewise ramp at four levels on both slopes (154 ns) | skew_ps, delay_spread_ps |
+| switch, phases, comparator, dac | block benches used while designing and for the model's parameters; no row reads them | see below |
 
 The convert bench judges each word against lines fitted to the other seven words, with one slope for both channels and an intercept per channel, so that one wrong word shows its whole error. The levels bench fits a line to each channel's 16 codes. The first valid word of each channel is its code for a level.
 
-The ramp bench samples on channel A's edges 4, 10, 16 and 22 and channel B's edges 7, 13, 19 and 25, each after two cycles of track. At each edge the input passes a known level with a slope of +-0.05 V/ns: +0.68 V rising, -0.68 V falling, +0.68 V falling and -0.30 V rising. The held values give each channel's gain, sampling delay and offset apart, and skew is the difference of the two delays. While the held residue drives the preamplifier hard one way, its input pair holds a charge that depends only on the residue's sign. The two negative levels keep that charge out of the gain, and the two passes through +0.68 V keep it out of the delay. The C8 step after each hold gives the DAC's reach and the top-plate parasitic, so gain mismatch covers sampling and DAC together. The input keeps its slope for 1.5 ns after each edge and then moves to the far end of full scale, where it waits when the other channel's track starts, so each channel's consecutive samples lie at opposite ends and every track starts with the plate far from the input, the switch's worst case for voltage stress. Behavioural sources sense the voltage across every device of the four switches (`benches/stress.inc`, written by `benches/make_stress.py` from the switch's netlist).
+The ramp bench samples every four cycles on each channel, channel A on edges 4, 8, ... 48 and channel B two cycles later, each after about 6 ns of track. At each edge the input passes a known level (+-0.68 V at both ends of full scale, +-0.34 V at half scale and +-0.02 V near zero) on a slope of +-0.05 V/ns that starts 3.5 ns before the edge, and each level is sampled once rising and once falling. The difference of a level's two held values gives that channel's sampling delay at that level, skew is the largest difference of the two channels' delays over the levels, and the delay spread is the largest minus the smallest delay of a channel. The means of the pairs give each channel's gain, offset and the charge that the preamplifier's input pair holds while the held residue drives it one way. One cycle after each hold every split half moves towards zero, and the channel's gain over that step is its conversion gain, so gain mismatch covers sampling and the whole array together and no single bit's unit mismatch reads as gain. The input keeps its slope for 1.5 ns after each edge and then moves to the far end of full scale, where it waits when the other channel's track opens, so each channel's consecutive samples lie at opposite ends and every track starts with the plate far from the input, the switch's worst case for voltage stress. Held values are read 1.95 ns after the edge, when the input waits at that end and before the other track opens, so the two samples of a level see the same input through the off switch. A second read before the array steps gives each channel's feedthrough from the input, about 1.2e-3 of it with the drawn switch, and the step is corrected by it. Behavioural sources sense the voltage across every device of the four switches (`benches/stress.inc`, written by `benches/make_stress.py` from the switch's netlist).
 
-The trim bench follows the tester. It searches once at 1.2 V and 27 C on the corner's process and mismatch sample: a coarse conversion at zero input places each channel's step from 511 to 512 within one LSB, and three bisection steps take it to 1/8 LSB, with the input moved for each channel as soon as its word is out. The trim codes round the difference of the two offsets. A second session, at the corner's own supply and temperature with the codes on the offset pins, repeats the search, and offset_lsb is the offset left between the channels. Drift of offset after the tester's trim is therefore part of the figure.
+The trim bench follows the tester. It searches once at 1.2 V and 27 C on the corner's process and mismatch sample: a conversion at zero input places each channel's step from 511 to 512, and bisection in a window of two LSB around it finds the step to 1/8 LSB or better in five conversions a channel, with the input moved for each channel as soon as its word is out. The trim codes round the difference of the two offsets. Where the corner's supply or temperature differ from the search's (ss_1v08_m40c, ff_1v32_105c), a confirming session with the codes on the offset pins repeats the search there. At tt_1v20_27c the trimmed offset is the searched offset less the codes. In each mismatch sample the trimmed offset is also found at 1.08 V, -40 C and at 1.32 V, 105 C, and offset_lsb is the worst of the sessions, so the offset drift after the tester's trim is judged under mismatch at both ends of the operating range.
+
+Longer runs are make targets outside CI, each recorded under `doc/` with the command that made it: `make sweep-comparator` (comparator offset over 30 samples, `doc/sweeps/comparator.md`), `make sweep-ramp` (skew, gain mismatch and delay spread over 30 samples, `doc/sweeps/ramp.md`) and `make crossed` (the block benches at the crossed corners, `doc/crossed_corners.md`).
 
 ## Simulation time
 
@@ -147,11 +158,12 @@ Both runs printed the same figures in every row. The second took about a third m
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a file, with the reason for each size beside the device |
+| layout/ | the front end's layout script (`frontend.py`, KLayout with the kit's PCells) and the script of its picture |
 | rtl/ | the sequencer (`sequencer.sv`, `sar_channel.sv`) and its d_cosim wrapper |
-| benches/ | ngspice decks and the command benches |
+| benches/ | ngspice decks, the command benches, the crossed-corner configuration and the sweep summary |
 | measure/ | the measurements in Python: words, line fits, ramp skew and gain, offset search |
-| tests/ | pytest cases of the measurements; `tests/cases/` holds the inputs they read |
-| signoff/ | the configuration, the copied limits and the list of open items |
-| doc/ | the design review table and the design failure notes |
+| tests/ | pytest cases of the measurements; `tests/cases/` holds the inputs they read, `tests/faults/` the planted faults |
+| signoff/ | the two configurations, the copied limits and the list of open items |
+| doc/ | the design review table, the design failure notes, the sweeps, the crossed corners and the layout's picture |
 
-The design review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`. Design failures met on the way, with their causes and fixes, are in `doc/failures.md`.
+The design review of the plan and of the first cut, with the test or run that covers each finding, is in `doc/design_review.rst`. Design failures met on the way, with their causes and fixes, are in `doc/failures.md`. `doc/frontend_layout.png` is made by `make layout-picture` from the built layout.

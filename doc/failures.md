@@ -103,6 +103,12 @@ gate trails the falling top plate, so gate to bottom plate (xm14's Vds, xm6's Vg
 Vgd) peaks at turn-off. Every version that lowered it moved the high input earlier and
 widened the spread at ss. Open: switch_stress stays on the pending list.
 
+**trk no longer used inside the switch.** After the F1 repair the switch's pgate is driven
+from its own inverter on trkb, so its port trk drives nothing inside it, while the phase
+generator still uses trk for its hold delay. The port and its routes to the four switches
+stay in the schematic and the layout for now, and LVS matches them; they are to go at the
+next revision of the switch.
+
 **No operating point at ss_1v08_m40c** ('timestep too small' at the operating point),
 first in the phases bench and then in every whole-converter run at ss (convert and all
 16 levels). Cause: the top plates float while the switches are off. Fix: those decks set
@@ -116,7 +122,51 @@ Cause: the sequencer left reset with channel A in track, so the first track bega
 before the boot capacitors had ever been charged in hold. Fix: both channels leave
 reset in hold, and channel A's first track starts on the first clock edge.
 
+## Front-end layout
+
+**Input coupled onto the held plates.** The first drawn front end read 16.6 ps of skew in
+the front end's bench at tt with channels that were mirror images, and 16.7 ps with channel B
+rebuilt as an exact copy of A's extracted lines. Cause: 3.7 to 3.9 fF from each switch's
+input to its top plate through the main device's interleaved finger risers, and the bench
+read the held value after the input had moved 1.44 V for one channel's sample and 0.08 V for
+the other's. Fix in the layout: the input and output tracks moved next to the device row and
+xm1's input stripes joined under the device, which took the coupling to 2.1 to 2.4 fF (9.3 ps)
+and then 1.4 to 1.6 fF (6.5 ps at tt, 7.4 ps at ff). What remains, about 1.2 fF, is the
+sidewall between the source and drain stripes inside the kit's 4-finger device. Fix in the
+benches: see the next entry. Open: during a conversion the input keeps moving, and about
+1.4e-3 of its change reaches the held plates; cross-coupled dummy switches (about 1.5 fF from
+vinn to top_p and from vinp to top_n) would cancel it, and the model is to carry the term.
+
+**Planted route fault too small.** A 200 um detour of channel B's trkb added 8.5 fF and moved
+the extracted skew at ff by 2 ps (1 mm gave 5 ps), because trkb's 12 um driver takes about
+0.25 ps per fF. The planted fault is a 5 mm meander, which fails the row at every corner.
+
 ## Benches
+
+**Feedthrough read as skew.** With the drawn front end, the front end's bench read 6.5 ps of
+skew at tt between mirror-image channels when held values were read one cycle after the edge,
+and 8.5 to 9.8 ps when they were read 2.5 ns after it. Cause: a channel's two samples of a
+level saw different inputs at the read, one cycle later because the input had moved on
+differently after A's and B's samples, and at 2.5 ns because the other channel's track had
+just opened and its plate was pulling the input through the 50 ohm source. One level, the
+last sample of channel B, also lacked the far-end wait that its partner had. Fix: held values
+are read at 1.95 ns, when the input waits at the far end and before the other track opens,
+and the input waits at the far end after the last sample too. The extracted skew then reads
+0.32 ps at tt, 0.65 ps at ss and 0.32 ps at ff.
+
+**Feedthrough fitted channel by channel.** Correcting the ramp bench's array step for the
+feedthrough with a share fitted for each channel gave 1425 ppm for A and -226 ppm for B, and
+0.19% of gain mismatch with identical channels (tt). Cause: between the two reads the held
+value also settles as the preamplifier takes its charge, and that settling bends with the
+held value, which a fit in the held value and its sign alone did not hold. Fix: one share
+for both channels (they are one mirrored layout) beside a held, sign and cubic term per
+channel, which fits to 18 uV and gives 1402 ppm; the floor is then 0.019% at tt.
+
+**Singular matrix with the extracted front end.** The ramp bench's operating point failed at
+tt ('timestep too small') once the front end was extracted. Cause: the stress sources probed
+inner nets by their hierarchical names (xdut.xfront.xswpa.gate), which do not exist in the
+flat extracted cell, so each probe made a new node with nothing on it. Fix:
+benches/make_stress.py writes the extracted names (xdut.xfront.xswpa_gate).
 
 **Skew and gain floor at ss.** With identical channels the ramp bench read 3.5 ps of
 skew and 0.072% of gain mismatch at ss_1v08_m40c (0.014 ps and 0.0003% at tt). Cause:
@@ -141,6 +191,15 @@ and the word at exactly 0 V was 512 after reset and 511 later in the session, so
 search found the step outside each bracket in turn and moved between the two. Fix: when
 an edge answers both ways from the two brackets that share it, the search ends there, and
 `tests/test_search.py` has such a channel.
+
+**Offset search of five conversions, first version.** In the unit tests the new search moved
+its window to two LSB around each new estimate whenever a word contradicted it, and with a 3%
+gain error over +-25 LSB of offset 4% of the cases took 10 conversions, because a failed edge
+test and a 1.5 LSB bracket need four more bisections. Fix: a window of one LSB when the
+contradicting word is 511 or 512, and an edge comparison that counts the edge itself, which
+brought the worst case to 9 and the mean at 3% to 5.16. A later version converted the same
+window edge twice, because rounding left a converted input just outside a window built on it,
+and a slack of 1e-6 LSB in the bracket fixed that.
 
 ## Comparator
 
