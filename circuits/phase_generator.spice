@@ -28,14 +28,14 @@ xp5a trk_a trkb_a vdda vdda sg13_lv_pmos w=3u l=0.13u
 xcta trk_a vssa cap_cmim w=6u l=6u   ; damps the kick from trkb_a into trk_a at the sampling edge
 
 * channel A: hold delay
-xn6a delay1_a trk_a vssa vssa sg13_lv_nmos w=0.5u l=0.3u   ; chain sets about 520 ps of non-overlap at tt
-xp6a delay1_a trk_a vdda vdda sg13_lv_pmos w=0.5u l=0.3u
-xn7a delay2_a delay1_a vssa vssa sg13_lv_nmos w=0.5u l=0.3u
-xp7a delay2_a delay1_a vdda vdda sg13_lv_pmos w=0.5u l=0.3u
-xn8a delay3_a delay2_a vssa vssa sg13_lv_nmos w=0.5u l=0.3u
-xp8a delay3_a delay2_a vdda vdda sg13_lv_pmos w=0.5u l=0.3u
-xn9a delay4_a delay3_a vssa vssa sg13_lv_nmos w=0.5u l=0.3u
-xp9a delay4_a delay3_a vdda vdda sg13_lv_pmos w=0.5u l=0.3u
+xn6a delay1_a trk_a vssa vssa sg13_lv_nmos w=2u l=0.3u   ; 2 um drives the 15 to 20 fF of drawn wire on each node of the chain
+xp6a delay1_a trk_a vdda vdda sg13_lv_pmos w=2u l=0.3u
+xn7a delay2_a delay1_a vssa vssa sg13_lv_nmos w=2u l=0.3u
+xp7a delay2_a delay1_a vdda vdda sg13_lv_pmos w=2u l=0.3u
+xn8a delay3_a delay2_a vssa vssa sg13_lv_nmos w=2u l=0.3u
+xp8a delay3_a delay2_a vdda vdda sg13_lv_pmos w=2u l=0.3u
+xn9a delay4_a delay3_a vssa vssa sg13_lv_nmos w=2u l=0.3u
+xp9a delay4_a delay3_a vdda vdda sg13_lv_pmos w=2u l=0.3u
 
 * channel A: hold phase
 xn10a hold_a trk_a vssa vssa sg13_lv_nmos w=1u l=0.13u
@@ -64,14 +64,14 @@ xp5b trk_b trkb_b vdda vdda sg13_lv_pmos w=3u l=0.13u
 xctb trk_b vssa cap_cmim w=6u l=6u   ; damps the kick from trkb_b into trk_b at the sampling edge
 
 * channel B: hold delay
-xn6b delay1_b trk_b vssa vssa sg13_lv_nmos w=0.5u l=0.3u   ; chain sets about 520 ps of non-overlap at tt
-xp6b delay1_b trk_b vdda vdda sg13_lv_pmos w=0.5u l=0.3u
-xn7b delay2_b delay1_b vssa vssa sg13_lv_nmos w=0.5u l=0.3u
-xp7b delay2_b delay1_b vdda vdda sg13_lv_pmos w=0.5u l=0.3u
-xn8b delay3_b delay2_b vssa vssa sg13_lv_nmos w=0.5u l=0.3u
-xp8b delay3_b delay2_b vdda vdda sg13_lv_pmos w=0.5u l=0.3u
-xn9b delay4_b delay3_b vssa vssa sg13_lv_nmos w=0.5u l=0.3u
-xp9b delay4_b delay3_b vdda vdda sg13_lv_pmos w=0.5u l=0.3u
+xn6b delay1_b trk_b vssa vssa sg13_lv_nmos w=2u l=0.3u   ; 2 um drives the 15 to 20 fF of drawn wire on each node of the chain
+xp6b delay1_b trk_b vdda vdda sg13_lv_pmos w=2u l=0.3u
+xn7b delay2_b delay1_b vssa vssa sg13_lv_nmos w=2u l=0.3u
+xp7b delay2_b delay1_b vdda vdda sg13_lv_pmos w=2u l=0.3u
+xn8b delay3_b delay2_b vssa vssa sg13_lv_nmos w=2u l=0.3u
+xp8b delay3_b delay2_b vdda vdda sg13_lv_pmos w=2u l=0.3u
+xn9b delay4_b delay3_b vssa vssa sg13_lv_nmos w=2u l=0.3u
+xp9b delay4_b delay3_b vdda vdda sg13_lv_pmos w=2u l=0.3u
 
 * channel B: hold phase
 xn10b hold_b trk_b vssa vssa sg13_lv_nmos w=1u l=0.13u

@@ -252,10 +252,10 @@ def phase_half(sheet, x):
         (1.0, 0.13, "trkb", "win", "vdda"),  # xp4a
         (1.0, 0.13, "trkb", "trk", "vdda"),  # xk1a
         (3.0, 0.13, "trk", "trkb", "vdda"),  # xp5a
-        (0.5, 0.3, "delay1", "trk", "vdda"),  # xp6a
-        (0.5, 0.3, "delay2", "delay1", "vdda"),  # xp7a
-        (0.5, 0.3, "delay3", "delay2", "vdda"),  # xp8a
-        (0.5, 0.3, "delay4", "delay3", "vdda"),  # xp9a
+        (2.0, 0.3, "delay1", "trk", "vdda"),  # xp6a
+        (2.0, 0.3, "delay2", "delay1", "vdda"),  # xp7a
+        (2.0, 0.3, "delay3", "delay2", "vdda"),  # xp8a
+        (2.0, 0.3, "delay4", "delay3", "vdda"),  # xp9a
         (2.0, 0.13, "vhold", "trk", "vdda"),  # xp10a
         (2.0, 0.13, "hold", "delay4", "vhold"),  # xp11a
     ], tap="vdda", dummy="vdda")
@@ -265,10 +265,10 @@ def phase_half(sheet, x):
         (4.0, 0.26, "vwindow", "gated", "vssa"),  # xn3a
         (2.0, 0.13, "trkb", "win", "vwindow"),  # xn4a
         (2.0, 0.13, "trk", "trkb", "vssa"),  # xn5a
-        (0.5, 0.3, "delay1", "trk", "vssa"),  # xn6a
-        (0.5, 0.3, "delay2", "delay1", "vssa"),  # xn7a
-        (0.5, 0.3, "delay3", "delay2", "vssa"),  # xn8a
-        (0.5, 0.3, "delay4", "delay3", "vssa"),  # xn9a
+        (2.0, 0.3, "delay1", "trk", "vssa"),  # xn6a
+        (2.0, 0.3, "delay2", "delay1", "vssa"),  # xn7a
+        (2.0, 0.3, "delay3", "delay2", "vssa"),  # xn8a
+        (2.0, 0.3, "delay4", "delay3", "vssa"),  # xn9a
         (1.0, 0.13, "hold", "trk", "vssa"),  # xn10a
         (1.0, 0.13, "hold", "delay4", "vssa"),  # xn11a
     ], tap="vssa", dummy="vssa")
