@@ -141,6 +141,14 @@ vinn to top_p and from vinp to top_n) would cancel it, and the model is to carry
 the extracted skew at ff by 2 ps (1 mm gave 5 ps), because trkb's 12 um driver takes about
 0.25 ps per fF. The planted fault is a 5 mm meander, which fails the row at every corner.
 
+**Hold phase late in the drawn front end.** With the front end extracted, convert at
+ss_1v08_m40c read the right first word and then 512 or 511 for every later one (fit error 464
+LSB). Cause: each node of the hold delay chain carries 15 to 20 fF of drawn wire, which the
+0.5 um inverters had never seen in the schematic, so the hold phase came 2.9 ns after the
+sampling edge, with the D9 strobe; the preamplifier was still turning on, and D9 went wrong
+for the smaller inputs. Fix: the chain's devices are 2 um wide in the schematic and the
+layout. Convert at ss then reads 48, 179, 312, 445, 579, 712, 845, 977 (fit error 1.76 LSB).
+
 ## Benches
 
 **Feedthrough read as skew.** With the drawn front end, the front end's bench read 6.5 ps of
