@@ -37,7 +37,7 @@ test: cosim layout
 	signoff run signoff/yucta.toml
 
 # the whole converter on a ramp at typical, printing its words
-convert: cosim
+convert: cosim layout
 	signoff sim signoff/yucta.toml convert --corner tt_1v20_27c --out build/convert
 	cat build/convert/spec/convert/tt_1v20_27c/post.log
 

@@ -29,7 +29,7 @@ and says where that bench still misses or is not built; those items stand in
      - Counting every terminal pair fails on the boosted gate against the grounded bulk, and a single cascode on the gate pull-down sees Vin + Vth (about 1.45 V).
      - high
      - Only \|Vgs\|, \|Vgd\| and \|Vds\| count, with junctions reverse-biased. The turn-off path is two NMOS in series with the middle held at vdda during track; the gate PMOS sits in a well on the boot capacitor's top; no clock doubler.
-     - ramp ``stress_v`` and ``forward_v`` at vdd = 1.32 V at every corner (generated measures over every device of the four switches). Both still miss on the schematic (1.375 V worst, about 0.1 V forward); switch_stress is listed in ``signoff/pending``.
+     - ramp ``stress_v`` and ``forward_v`` at vdd = 1.32 V at every corner (generated measures over every device of the four switches). Both still miss (1.421 V worst and up to 0.23 V forward with the extracted front end); switch_stress is listed in ``signoff/pending``.
    * - R3
      - The CPU budget did not close, and a levels command of 16 sequential runs passed the default 30-minute run limit.
      - high
@@ -84,7 +84,7 @@ and says where that bench still misses or is not built; those items stand in
      - After a full-scale change the boot capacitor drives the gate towards 2.2 V while the plate still holds the old sample near 0.27 V, which the gradual ramp never showed.
      - high
      - Each channel's consecutive samples in the ramp bench lie at opposite ends, with the input at the far end when track starts; the switch's gate edge is slowed.
-     - ramp ``stress_v`` at vdd = 1.32 V at every corner; it still misses (1.375 V worst on the schematic) and is listed in ``signoff/pending``.
+     - ramp ``stress_v`` at vdd = 1.32 V at every corner; it still misses (1.421 V worst with the extracted front end, 1.375 V with the first-cut switch) and is listed in ``signoff/pending``.
    * - F1
      - A side whose input is below about 0.72 V turned off only when trk fell and the weak turn-off stack discharged the gate, 250 to 320 ps after a high side, so the sampling instant moved with the input (about 280 ps at mid-scale).
      - high
@@ -94,7 +94,7 @@ and says where that bench still misses or is not built; those items stand in
      - Gain mismatch divided by the step of the C8 halves alone, so their own unit mismatch read as gain mismatch (0.2006% in a further draw of eight samples), and the input jumped 0.5 ns before each sampling edge.
      - high
      - The ramp bench steps every split half after each hold (down after a positive sample, up after a negative one) and divides each channel's sampling gain by that reach. The input runs on its slope for 3.5 ns before each edge. Each channel's gain is printed.
-     - ramp ``gain_mismatch_pct``; ``tests/test_ramp.py`` reads a synthetic channel whose C8 halves are 1% heavy as 128/255 of 1%, the array's share.
+     - ramp ``gain_mismatch_pct``; ``tests/test_ramp.py`` reads a synthetic channel whose C8 halves are 1% heavy as 128/255 of 1%, the array's share; the ramp bench over 30 samples (``make sweep-ramp``, ``doc/sweeps/ramp.md``).
    * - F3
      - The block benches loaded their blocks with stand-ins (an 8/0.3 um pair and a plain switch on the DAC, the preamplifier enabled 0.15 ns after sampling), so figures taken from them missed full scale by at least 0.85%.
      - medium

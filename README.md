@@ -13,30 +13,34 @@ Yucta is a two-channel time-interleaved 10-bit SAR ADC on IHP SG13G2 for the vid
 
 ## Results
 
-All figures come from the schematic (every analog block as transistors, the sequencer in Verilator inside ngspice) in the sign-off run that CI makes, here the run of commit 81b2e8d on a clean clone on 2026-12-19; the run of commit eeb6286 on 2026-12-20 printed the same figures. Nothing is drawn or extracted yet, and the real-number model is not built, so the rows that need them are open.
+All figures come from the sign-off run that CI makes, here the run of commit 974117d on a clean clone on 2026-12-20. The sampling front end (four switches, phase generator and the routes between them) is drawn and simulated extracted (wire capacitance) in every bench; every other analog block is schematic, as transistors, and the sequencer runs in Verilator inside ngspice. The real-number model is not built, so the rows that need it are open.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| word error against the fitted lines, tt | 0.00 LSB | 2 LSB | schematic | convert, tt_1v20_27c |
-| word error against the fitted lines, worst corner | 0.41 LSB | 3 LSB | schematic | convert, ff_1v32_105c |
-| stream errors (missing, repeated, out of order or off grid) | 0 | 0 | schematic | convert, all three corners |
-| power, analog supply and reference, 20 MS/s | 0.270 mW | 1.0 mW | schematic | convert, tt_1v20_27c |
-| code error against the line of 16 levels, tt | 0.46 LSB | 2 LSB | schematic | levels, tt_1v20_27c |
-| code error against the line of 16 levels, worst corner | 0.46 LSB | 3 LSB | schematic | levels, tt_1v20_27c (ss 0.45, ff 0.44) |
-| inter-channel skew, nominal | 0.035 ps | 15 ps (stretch 5 ps) | schematic | ramp, ss_1v08_m40c |
-| inter-channel skew, 8 mismatch samples | 3.34 ps | 15 ps | schematic | ramp, tt_1v20_27c, sample 7 |
-| gain mismatch, nominal | 0.0010% | 0.2% | schematic | ramp, ss_1v08_m40c |
-| gain mismatch, 8 mismatch samples | 0.158% | 0.2% | schematic | ramp, tt_1v20_27c, sample 4 |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| in the switches at vdd = 1.32 V | 1.375 V (not met) | 1.32 V | schematic | ramp, ss_1v08_m40c at 1.32 V (tt 1.367, ff 1.360) |
-| largest forward junction bias in the switches | 0.113 V (not met) | reverse-biased | schematic | ramp, ss_1v08_m40c (printed as forward_v, no row) |
-| inter-channel offset after search and trim, nominal | 0.125 LSB | 1 LSB | schematic | trim, ss_1v08_m40c (tt and ff 0.000) |
-| inter-channel offset after search and trim, 4 mismatch samples | 0.625 LSB | 1 LSB | schematic | trim, tt_1v20_27c, sample 4 (others 0.375, 0.125, 0.375) |
+| word error against the fitted lines, tt | 0.57 LSB | 2 LSB | extracted front end | convert, tt_1v20_27c |
+| word error against the fitted lines, worst corner | 1.76 LSB | 3 LSB | extracted front end | convert, ss_1v08_m40c (ff 0.57) |
+| stream errors (missing, repeated, out of order or off grid) | 0 | 0 | extracted front end | convert, all three corners |
+| power, analog supply and reference, 20 MS/s | 0.297 mW | 1.0 mW | extracted front end | convert, tt_1v20_27c |
+| code error against the line of 16 levels, tt | 0.44 LSB | 2 LSB | extracted front end | levels, tt_1v20_27c |
+| code error against the line of 16 levels, worst corner | 1.65 LSB | 3 LSB | extracted front end | levels, ss_1v08_m40c (ff 0.36) |
+| inter-channel skew, nominal (worst level) | 1.17 ps | 15 ps (stretch 5 ps) | extracted front end | ramp, ss_1v08_m40c (tt 0.14, ff 0.38) |
+| inter-channel skew, 8 mismatch samples | 9.40 ps | 15 ps | extracted front end | ramp, tt_1v20_27c, sample 6 (the others 0.96 to 8.37) |
+| sampling-delay spread of a channel over six levels (the project's row) | 8.64 ps nominal, 10.08 ps in the samples | 20 ps | extracted front end | ramp, ss_1v08_m40c; tt sample 1 |
+| gain mismatch, nominal | 0.018% | 0.2% | extracted front end | ramp, ss_1v08_m40c (tt 0.019, ff 0.018) |
+| gain mismatch, 8 mismatch samples | 0.036% | 0.2% | extracted front end | ramp, tt_1v20_27c, sample 1 |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| in the switches at vdd = 1.32 V | 1.421 V (not met) | 1.32 V | extracted front end | ramp, ss_1v08_m40c at 1.32 V (tt 1.389, ff 1.367) |
+| largest forward junction bias in the switches | 0.228 V (not met) | reverse-biased | extracted front end | ramp, ss_1v08_m40c (printed as forward_v, no row) |
+| inter-channel offset after search and trim, nominal | 0.19 LSB | 1 LSB | extracted front end | trim, ss_1v08_m40c (tt and ff 0.00) |
+| inter-channel offset after search and trim, 4 mismatch samples, each at 1.2 V 27 C, 1.08 V -40 C and 1.32 V 105 C | 0.75 LSB | 1 LSB | extracted front end | trim, tt_1v20_27c, sample 2 at 1.08 V and -40 C (samples 1, 3, 4: 0.47, 0.38, 0.28) |
+| skew of the front end alone | 0.54 ps | 15 ps (stretch 5 ps) | extracted layout | frontend, ss_1v08_m40c (tt 0.19, ff 0.09) |
+| front end's DRC, LVS, area | 0 errors, match, 20,586 um2 (1,002 fF of wiring) | | extracted layout | signoff/frontend.toml |
 | model SNDR, -1 dBFS near 5.9 MHz | not built | 53 dB (stretch 57 dB) | model | |
 | model against transistor codes, 16 levels | not built | 2 LSB | model | |
-| DAC full scale, differential | +-0.744 V (ff) to +-0.758 V (ss) | | schematic | ramp, all three corners |
-| top-plate parasitic as a share of C_total | 5.4% (ss) to 7.3% (ff) | 4.5% budget | schematic | ramp, all three corners |
+| full scale at the input, differential | +-0.763 V (tt, ff) to +-0.770 V (ss) | | extracted front end | ramp, all three corners |
+| top-plate parasitic as a share of C_total, all split halves moving | 5.9% (ss) to 8.3% (ff) | 4.5% budget | extracted front end | ramp, all three corners |
+| input feedthrough of the off switches onto the held plates | 1.4e-3 (1,310 to 1,512 ppm) | | extracted front end | ramp, all runs |
 
-The sign-off run ends SIGNOFF OPEN: every row that ran is met except switch_stress, and the rows of the model, the sequencer's bench and its flow wait for those parts (`signoff/pending`). signoff also noted that the ramp bench's operating point converged only through ngspice's transient fallback, so a node may start unsettled. The first sample of that bench is taken 17 ns into the run.
+The front end's configuration ends SIGNOFF PASS: DRC, LVS, extraction, its skew row and its planted route fault. The converter's ends SIGNOFF OPEN: every row that ran is met except switch_stress, the planted phase-path fault is caught, and the rows of the model, the sequencer's bench and its flow wait for those parts (`signoff/pending`). signoff also noted that the ramp bench's operating point converged only through ngspice's transient fallback. The offset in mismatch sample 2 (0.75 LSB) is within its limit but above the 0.67 LSB that the architecture allocates, because the trimmed channels drift 0.58 LSB apart between 27 C and -40 C in that sample.
 
 The block benches are not part of sign-off. Their figures below come from `signoff sim signoff/yucta.toml BENCH --corner CORNER` runs on the schematic made while designing: the comparator and dac benches on the circuits of commit 6d7af04 (the first-cut switch), the switch bench on commit 1620582 and the phases bench on commit f73bac4 (both with the switch after the F1 repair, before the front end was drawn).
 
@@ -138,20 +142,19 @@ Longer runs are make targets outside CI, each recorded under `doc/` with the com
 
 ## Simulation time
 
-The whole converter simulates at 1.5 to 2.2 s per simulated ns on one core, against the 0.75 s/ns that the architecture's budget assumed. Convert at tt took 683 s, and 817 s in a later run, for 460 ns of ngspice elapsed time (`signoff sim` runs of the convert bench on an otherwise quiet machine, the second one `make convert` at commit eeb6286). In CI, the 16 levels runs of 155 ns took 4045 to 4203 CPU seconds per corner in the run of 81b2e8d (1.6 to 1.7 s/ns) and 5374 to 5554 in the run of eeb6286 (2.2 s/ns). XSPICE devices in a deck make ngspice cut its timestep tolerance trtol to 1, and the configuration sets it back (`xtrtol=7`), which made convert 1.5 times faster with the same words.
+The whole converter simulates at about 0.9 s per simulated ns on one core with a 1 ns largest step (convert at tt, 460 ns, 416 s of CPU in a `signoff sim` run on a quiet machine), against 1.2 to 1.5 s/ns with a 20 ps largest step. The final CI run on a clean clone, 8 cores, gave these times (the `time` of `.ci/run`, and per bench `python3 benches/cpu_report.py`, which `.ci/run` prints and which reads the CPU time of every ngspice run).
 
-Two CI runs on clean clones, 8 cores, gave these times (the `time` of `.ci/run`, and per bench `python3 benches/cpu_report.py`, which `.ci/run` prints). The architecture's budget is about 32 minutes and 250 core-minutes.
-
-| | run of 81b2e8d, 2026-12-19 | run of eeb6286, 2026-12-20 |
+| | final CI run, commit 974117d, 2026-12-20 | budget at the end of this work |
 |---|---|---|
-| wall time of `.ci/run` | 78 min | 110 min |
-| user CPU time of `.ci/run` | 518 core-min | 706 core-min |
-| convert, 3 decks, ngspice elapsed | 81.2 min | 109.5 min |
-| levels, 3 commands of 16 runs, CPU | 206.6 min | 273.7 min |
-| ramp, 14 decks, ngspice elapsed | 105.7 min | 139.0 min |
-| trim, 7 commands of 2 sessions, CPU | 222.2 min | 313.9 min |
+| wall time of `.ci/run` | 79.4 min | 55 min |
+| user CPU time of `.ci/run` | 485 core-min | 370 core-min |
+| frontend (3 runs, extracted), CPU | 6.8 min | |
+| convert (3 runs), CPU | 25.7 min | |
+| levels (3 commands of 16 runs), CPU | 154.6 min | |
+| ramp (14 runs), CPU | 88.8 min | |
+| trim (7 commands, 17 sessions), CPU | 189.0 min | |
 
-Both runs printed the same figures in every row. The second took about a third more on every bench with the same decks and the same numbers of runs; the cause was not looked into. ngspice's batch log gives wall time only (its 'Total analysis time' is wall time as well), so convert and ramp read elapsed time, which is more than their CPU time when CI runs more processes than cores: convert at tt read 2231 s in the second CI run against 817 s alone. Levels and trim count the CPU time of their ngspice runs. The trim bench is the longest: a search whose step lies at the edge of its first bracket takes up to nine conversions a channel, and each run holds two sessions.
+The run misses the budget. Trim is the largest share: each session lasts 551 ns for five conversions a channel, and a mismatch sample holds three. The faults add two more sets of runs (the front end's three, the ramp bench's three) after the rows. The schedule also broke the rule of no more ngspice processes than cores: while the levels commands still ran, the four mismatch samples of trim ran their two confirming sessions side by side, up to 11 processes on 8 cores, which raises each run's CPU time. The previous runs took 101 to 110 minutes and 662 to 706 core-minutes with the first-cut design.
 
 ## Repository
 

@@ -209,6 +209,23 @@ brought the worst case to 9 and the mean at 3% to 5.16. A later version converte
 window edge twice, because rounding left a converted input just outside a window built on it,
 and a slack of 1e-6 LSB in the bracket fixed that.
 
+**Operating point of one mismatch sample.** In the 30-sample sweep of the ramp bench
+(`doc/sweeps/ramp.md`), sample 18 stopped at its operating point ('timestep too small',
+trouble with the node of a stress source), and the fallback failed too; the other 29 ran.
+Cause not found yet: the top plates float in hold at time zero, and the stress sources'
+nested max() expressions sit on that node. Not fixed: the sample is listed as failed on the
+sweep's page, and CI's eight samples ran.
+
+**CI over its budget (review finding F6).** With a 1 ns largest step, a five-conversion
+search, confirming trim sessions only where conditions differ and one levels run at a time,
+the CI run of commit 974117d took 79.4 minutes and 485 core-minutes against 55 and 370
+(before: 101 minutes and 662 core-minutes). Cause: trim took 189 core-minutes (17 sessions of
+551 ns), levels 155 and the ramp 89, the ramp bench's 217 ns being twice its former length for
+the six levels and the whole-array step; the two faults add six runs after the rows; and the
+trim samples' confirming sessions ran side by side while the levels commands still ran, up
+to 11 ngspice processes on 8 cores. Open: one process per trim command, shorter confirming
+sessions that start from the searched step, and a shorter ramp are the next steps.
+
 ## Comparator
 
 **Small inputs decided like the previous decision.** At tt (bench not recorded), inputs of 0.25 LSB were
