@@ -41,7 +41,8 @@ class Channel:
 
     @property
     def conversion_gain(self):
-        """Held input over the DAC's reach, 1 for an ideal channel with no top-plate parasitic."""
+        """Sampling gain over the DAC's reach in volts; times the ideal reach (2 vref 255/512) it is
+        1 for a channel with no top-plate parasitic."""
         return self.gain / self.reach
 
 
