@@ -44,16 +44,16 @@ convert: cosim layout
 # Longer runs outside CI, each recorded under doc/ with the command that made it
 
 # comparator offset, and skew, gain and delay spread, over 30 mismatch samples at typical
-sweep-comparator:
+sweep-comparator: layout
 	signoff sim signoff/yucta.toml comparator --corner tt_1v20_27c --samples 30 --out build/sweep/comparator -j 2
 	$(PYTHON) benches/sweep.py comparator --design "commit $$(git rev-parse --short HEAD)"
 
-sweep-ramp:
+sweep-ramp: layout
 	signoff sim signoff/yucta.toml ramp --corner tt_1v20_27c --samples 30 --out build/sweep/ramp -j 8
 	$(PYTHON) benches/sweep.py ramp --cores 8 --design "commit $$(git rev-parse --short HEAD)"
 
 # the block benches at the crossed corners (benches/crossed.toml)
-crossed:
+crossed: layout
 	signoff sim benches/crossed.toml switch phases comparator dac frontend --out build/crossed -j 2
 
 clean:
