@@ -1,7 +1,8 @@
 Yucta ramp: both channels' front ends sample a piecewise ramp, then step their whole DAC arrays
 
-* The front end, DACs, drivers and comparators are the converter's own (the yucta cell), and
-* the control lines come from pulse sources through the same kit cells as in the converter.
+* The front end, DACs, drivers and comparators are the converter's own (the yucta cell). The
+* select and window lines come from pulse sources through the same kit cells as in the
+* converter, the DAC drivers' inputs from pulse sources.
 * Each channel samples every four cycles (A on edges 4, 8, ... 48; B two cycles later), six
 * levels of the input on both slopes: both ends of full scale (+-hi), half scale (+-mid) and
 * near 0 V (+-lo). A channel's samples alternate in sign, so that its next track always starts
@@ -16,7 +17,6 @@ Yucta ramp: both channels' front ends sample a piecewise ramp, then step their w
 .include ../circuits/channel.spice
 .include ../circuits/comparator.spice
 .include ../circuits/cdac.spice
-.include ../circuits/logic_interface.spice
 .include stress.inc
 
 * parameters
@@ -126,45 +126,54 @@ binn_src inn_src 0 v={vcm} - v(diff)/2
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
-* Control lines, each the inverse of its signal as the sequencer drives them. The window
-* opens 2 ns after the other channel's sampling edge, once the input waits at the far end.
-* Strobes and C0 stay off.
+* Control lines. The window and select lines, and the strobes that stay off, pass through
+* the converter's own kit inverters (logic_interface), each line the inverse of its signal as
+* the sequencer drives it. The window opens 2 ns after the other channel's sampling edge,
+* once the input waits at the far end. The DAC drivers' inputs come straight from sources:
+* every split half of a channel moves together and is read a cycle later, settled, so the
+* 68 kit inverters that would drive them set no figure here and are left out of this bench
+* (a third of its transistors). C0 stays off.
 .param open = {2n - tctl}
 vquiet quiet 0 {vdd}
 vwin_a l_a_win 0 pulse({vdd} 0 {2*tclk + tctl + open} 50p 50p {2*tclk - open - 50p} {4*tclk})
 vsel_a l_a_sel 0 pulse({vdd} 0 {3.5*tclk + tctl} 50p 50p {tclk - 50p} {4*tclk})
-vdn_a l_a_dn 0 pulse({vdd} 0 {5*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
-vup_a l_a_up 0 pulse({vdd} 0 {9*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
 vwin_b l_b_win 0 pulse({vdd} 0 {4*tclk + tctl + open} 50p 50p {2*tclk - open - 50p} {4*tclk})
 vsel_b l_b_sel 0 pulse({vdd} 0 {5.5*tclk + tctl} 50p 50p {tclk - 50p} {4*tclk})
-vdn_b l_b_dn 0 pulse({vdd} 0 {7*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
-vup_b l_b_up 0 pulse({vdd} 0 {11*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
 
-* kit cells and the converter's analog part
-xlia l_a_sel l_a_win quiet l_a_up l_a_up l_a_up l_a_up l_a_up l_a_up l_a_up l_a_up l_a_dn l_a_dn l_a_dn l_a_dn l_a_dn l_a_dn l_a_dn l_a_dn
-+ quiet quiet
-+ outp_a outn_a sel_a win_a strobe_a
-+ i_a_pa8 i_a_pb8 i_a_pa7 i_a_pb7 i_a_pa6 i_a_pb6 i_a_pa5 i_a_pb5 i_a_pa4 i_a_pb4 i_a_pa3 i_a_pb3
-+ i_a_pa2 i_a_pb2 i_a_pa1 i_a_pb1 i_a_p0 i_a_na8 i_a_nb8 i_a_na7 i_a_nb7 i_a_na6 i_a_nb6 i_a_na5
-+ i_a_nb5 i_a_na4 i_a_nb4 i_a_na3 i_a_nb3 i_a_na2 i_a_nb2 i_a_na1 i_a_nb1 i_a_n0
-+ dec_a vddd vssd logic_interface
-xlib l_b_sel l_b_win quiet l_b_up l_b_up l_b_up l_b_up l_b_up l_b_up l_b_up l_b_up l_b_dn l_b_dn l_b_dn l_b_dn l_b_dn l_b_dn l_b_dn l_b_dn
-+ quiet quiet
-+ outp_b outn_b sel_b win_b strobe_b
-+ i_b_pa8 i_b_pb8 i_b_pa7 i_b_pb7 i_b_pa6 i_b_pb6 i_b_pa5 i_b_pb5 i_b_pa4 i_b_pb4 i_b_pa3 i_b_pb3
-+ i_b_pa2 i_b_pb2 i_b_pa1 i_b_pb1 i_b_p0 i_b_na8 i_b_nb8 i_b_na7 i_b_nb7 i_b_na6 i_b_nb6 i_b_na5
-+ i_b_nb5 i_b_na4 i_b_nb4 i_b_na3 i_b_nb3 i_b_na2 i_b_nb2 i_b_na1 i_b_nb1 i_b_n0
-+ dec_b vddd vssd logic_interface
+* DAC driver inputs: dn moves every half down (after a positive sample), up every half up;
+* each with its complement, as the kit inverters give them
+vdn_a dn_a 0 pulse(0 {vdd} {5*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
+vdnb_a dnb_a 0 pulse({vdd} 0 {5*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
+vup_a up_a 0 pulse(0 {vdd} {9*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
+vupb_a upb_a 0 pulse({vdd} 0 {9*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
+vdn_b dn_b 0 pulse(0 {vdd} {7*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
+vdnb_b dnb_b 0 pulse({vdd} 0 {7*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
+vup_b up_b 0 pulse(0 {vdd} {11*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
+vupb_b upb_b 0 pulse({vdd} 0 {11*tclk + tctl} 50p 50p {tclk + open - 50p} {8*tclk})
+
+* kit cells of the select, window and strobe lines and of the decisions' load, as in
+* logic_interface, and the converter's analog part
+xsel_a sel_a l_a_sel vddd vssd sg13g2_inv_1
+xwin_a win_a l_a_win vddd vssd sg13g2_inv_1
+xstrobe_a strobe_a quiet vddd vssd sg13g2_inv_4
+xdec_a dec_a outp_a vddd vssd sg13g2_buf_1
+xdecn_a decn_a outn_a vddd vssd sg13g2_buf_1
+xsel_b sel_b l_b_sel vddd vssd sg13g2_inv_1
+xwin_b win_b l_b_win vddd vssd sg13g2_inv_1
+xstrobe_b strobe_b quiet vddd vssd sg13g2_inv_4
+xdec_b dec_b outp_b vddd vssd sg13g2_buf_1
+xdecn_b decn_b outn_b vddd vssd sg13g2_buf_1
+
 xdut vinp vinn clk vref
 + sel_a win_a strobe_a
-+ i_a_pa8 i_a_pb8 i_a_pa7 i_a_pb7 i_a_pa6 i_a_pb6 i_a_pa5 i_a_pb5 i_a_pa4 i_a_pb4 i_a_pa3 i_a_pb3
-+ i_a_pa2 i_a_pb2 i_a_pa1 i_a_pb1 i_a_p0 i_a_na8 i_a_nb8 i_a_na7 i_a_nb7 i_a_na6 i_a_nb6 i_a_na5
-+ i_a_nb5 i_a_na4 i_a_nb4 i_a_na3 i_a_nb3 i_a_na2 i_a_nb2 i_a_na1 i_a_nb1 i_a_n0
++ dn_a upb_a dn_a upb_a dn_a upb_a dn_a upb_a dn_a upb_a dn_a upb_a
++ dn_a upb_a dn_a upb_a vssd up_a dnb_a up_a dnb_a up_a dnb_a up_a
++ dnb_a up_a dnb_a up_a dnb_a up_a dnb_a up_a dnb_a vssd
 + outp_a outn_a
 + sel_b win_b strobe_b
-+ i_b_pa8 i_b_pb8 i_b_pa7 i_b_pb7 i_b_pa6 i_b_pb6 i_b_pa5 i_b_pb5 i_b_pa4 i_b_pb4 i_b_pa3 i_b_pb3
-+ i_b_pa2 i_b_pb2 i_b_pa1 i_b_pb1 i_b_p0 i_b_na8 i_b_nb8 i_b_na7 i_b_nb7 i_b_na6 i_b_nb6 i_b_na5
-+ i_b_nb5 i_b_na4 i_b_nb4 i_b_na3 i_b_nb3 i_b_na2 i_b_nb2 i_b_na1 i_b_nb1 i_b_n0
++ dn_b upb_b dn_b upb_b dn_b upb_b dn_b upb_b dn_b upb_b dn_b upb_b
++ dn_b upb_b dn_b upb_b vssd up_b dnb_b up_b dnb_b up_b dnb_b up_b
++ dnb_b up_b dnb_b up_b dnb_b up_b dnb_b up_b dnb_b vssd
 + outp_b outn_b vdda vssa yucta
 
 * Held values are read 1.95 ns after each sampling edge, once the input has reached the far

@@ -5,6 +5,12 @@ A first conversion at zero input gives a coarse code c, which puts the step near
 so four more conversions reach 1/8 LSB. Each input converted bounds the step on one
 side, and a word that puts the step outside the window moves it. With averaged words
 (a noisy channel), the step is where the mean word passes 511.5.
+
+A search that already knows where the step should be (a trimmed channel confirmed at
+another supply and temperature) starts there instead: its first conversion is the middle
+of a one-LSB window around the expected step, so three or four conversions reach 1/8 LSB
+while the step has moved less than half an LSB, and a word that shows it farther away
+moves the window as before.
 """
 
 import math
@@ -25,14 +31,17 @@ class StepSearch:
     lie within resolution LSB of each other, and fails after max_conversions.
     """
 
-    def __init__(self, lsb, resolution=1 / 8, window=2, max_conversions=12):
+    def __init__(self, lsb, resolution=1 / 8, window=2, max_conversions=12, expected=None):
         if not lsb > 0 or not 0 < resolution < 1 <= window or max_conversions < 2:
             raise ValueError("the search needs a positive LSB, a resolution finer than one LSB and a window of one LSB at least")
+        if expected is not None and not math.isfinite(expected):
+            raise ValueError(f"expected step {expected} is no number")
         self.lsb, self.resolution, self.window = lsb, resolution, window
         self.max_conversions = max_conversions
         self.below = self.above = None
-        self.guess = None
-        self.pending = 0.0
+        # without an expected step, the first word places the window
+        self.guess = None if expected is None else (expected - 0.5 * lsb, expected + 0.5 * lsb)
+        self.pending = 0.0 if expected is None else expected
         self.conversions = 0
         self.done = False
 

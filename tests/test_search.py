@@ -155,3 +155,33 @@ def test_finished_search_takes_no_more_words():
         finder.next_input()
     with pytest.raises(search.SearchError):
         finder.record(512)
+
+
+def run_from(convert, expected):
+    finder = search.StepSearch(LSB, expected=expected)
+    while not finder.done:
+        volts = finder.next_input()
+        finder.record(convert(volts))
+    return finder
+
+
+@pytest.mark.parametrize("moved", [0.0, 0.1, -0.23, 0.37, -0.46, 0.44, 0.49, -0.3])
+def test_confirming_search_near_its_expected_step(moved):
+    """A trimmed channel at another supply: the step has moved by less than half an LSB."""
+    expected = 3.7 * LSB
+    finder = run_from(converter(expected + moved * LSB), expected)
+    assert abs(finder.step_volts - expected - moved * LSB) <= LSB / 8
+    assert finder.conversions <= 4
+
+
+@pytest.mark.parametrize("moved", [1.3, -2.6, 6.0])
+def test_confirming_search_when_the_step_moved_far(moved):
+    expected = -1.2 * LSB
+    finder = run_from(converter(expected + moved * LSB), expected)
+    assert abs(finder.step_volts - expected - moved * LSB) <= LSB / 8
+    assert finder.conversions <= 9
+
+
+def test_expected_step_must_be_a_number():
+    with pytest.raises(ValueError):
+        search.StepSearch(LSB, expected=float("nan"))
