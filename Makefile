@@ -41,16 +41,17 @@ convert: cosim layout
 	signoff sim signoff/yucta.toml convert --corner tt_1v20_27c --out build/convert
 	cat build/convert/spec/convert/tt_1v20_27c/post.log
 
-# Longer runs outside CI, each recorded under doc/ with the command that made it
+# Longer runs outside CI, each recorded under doc/ with the command that made it. A sweep's page
+# lists its failed samples too, and the target then fails with signoff's status.
 
 # comparator offset, and skew, gain and delay spread, over 30 mismatch samples at typical
 sweep-comparator: layout
-	signoff sim signoff/yucta.toml comparator --corner tt_1v20_27c --samples 30 --out build/sweep/comparator -j 2
-	$(PYTHON) benches/sweep.py comparator --design "commit $$(git rev-parse --short HEAD)"
+	signoff sim signoff/yucta.toml comparator --corner tt_1v20_27c --samples 30 --out build/sweep/comparator -j 8; status=$$?; \
+	$(PYTHON) benches/sweep.py comparator --cores 8 --design "commit $$(git rev-parse --short HEAD)" && exit $$status
 
 sweep-ramp: layout
-	signoff sim signoff/yucta.toml ramp --corner tt_1v20_27c --samples 30 --out build/sweep/ramp -j 8
-	$(PYTHON) benches/sweep.py ramp --cores 8 --design "commit $$(git rev-parse --short HEAD)"
+	signoff sim signoff/yucta.toml ramp --corner tt_1v20_27c --samples 30 --out build/sweep/ramp -j 8; status=$$?; \
+	$(PYTHON) benches/sweep.py ramp --cores 8 --design "commit $$(git rev-parse --short HEAD)" && exit $$status
 
 # the block benches at the crossed corners (benches/crossed.toml)
 crossed: layout

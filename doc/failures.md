@@ -210,11 +210,17 @@ window edge twice, because rounding left a converted input just outside a window
 and a slack of 1e-6 LSB in the bracket fixed that.
 
 **Operating point of one mismatch sample.** In the 30-sample sweep of the ramp bench
-(`doc/sweeps/ramp.md`), sample 18 stopped at its operating point ('timestep too small',
+on commit 799cd56, sample 18 stopped at its operating point ('timestep too small',
 trouble with the node of a stress source), and the fallback failed too; the other 29 ran.
-Cause not found yet: the top plates float in hold at time zero, and the stress sources'
-nested max() expressions sit on that node. Not fixed: the sample is listed as failed on the
-sweep's page, and CI's eight samples ran.
+On commit a42a5ed, whose ramp bench has 68 fewer kit inverters and so hands the mismatch
+draws to the devices in another order, sample 15 failed the same way and sample 18 ran
+(`doc/sweeps/ramp.md`). Two tries on sample 15's deck, by hand: `.option rshunt=1e12`
+(for the top plates, which float in hold at time zero) failed the same way, and the deck
+without the eight stress sources failed too, with every node NaN from the first step of
+gmin stepping and 'trouble with node vdda'. So neither the floating plates nor the stress
+sources are the cause; a device evaluated NaN for that draw, perhaps one of the long rppd
+resistors, which warn that their terminal voltage is above vmax in every run. Not fixed:
+the sample is listed as failed on the sweep's page, and CI's eight samples ran.
 
 **CI over its budget (review finding F6).** With a 1 ns largest step, a five-conversion
 search, confirming trim sessions only where conditions differ and one levels run at a time,

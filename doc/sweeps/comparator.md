@@ -6,13 +6,13 @@ It finds the threshold with a bisection of nine conversions on the input and ref
 the top plates, so the offset below holds the mismatch of the preamplifier, both latches,
 the switches and the array. It is the top-plate difference (p minus n) at which the
 decision changes, resolved to about 0.03 mV.
-Each sample is its own fixed-seed mismatch draw at tt_1v20_27c, simulated on the schematic of commit 6d7af04, with the first-cut bootstrapped switch.
+Each sample is its own fixed-seed mismatch draw at tt_1v20_27c, simulated on the schematic of commit a42a5ed.
 
 The page was made by
 
 ```
-signoff sim signoff/yucta.toml comparator --corner tt_1v20_27c --samples 30 --out build/sweep/comparator -j 2
-python3 benches/sweep.py comparator --samples 30 --runs build/sweep/comparator --page doc/sweeps/comparator.md --design 'commit 6d7af04, with the first-cut bootstrapped switch'
+signoff sim signoff/yucta.toml comparator --corner tt_1v20_27c --samples 30 --out build/sweep/comparator -j 8
+python3 benches/sweep.py comparator --samples 30 --runs build/sweep/comparator --page doc/sweeps/comparator.md --design 'commit a42a5ed'
 ```
 
 ## Summary
@@ -21,41 +21,41 @@ python3 benches/sweep.py comparator --samples 30 --runs build/sweep/comparator -
 
 | figure | mean | sigma | worst |
 |---|---|---|---|
-| offset_mv (mV) | +0.06573 | 2.754 | +6.682 |
+| offset_mv (mV) | -1.087 | 2.95 | -7.399 |
 
-In LSB of 1.49 mV at the input, sigma is 1.85 LSB and the worst sample +4.48 LSB.
+In LSB of 1.49 mV at the input, sigma is 1.98 LSB and the worst sample -4.97 LSB.
 
 ## Samples
 
 | sample | offset_mv |
 |---|---|
-| 1 | +0.4670 |
-| 2 | -0.4961 |
-| 3 | +3.7403 |
-| 4 | +0.0517 |
-| 5 | +2.4940 |
-| 6 | -1.3672 |
-| 7 | -1.9941 |
-| 8 | +0.1289 |
-| 9 | +3.1351 |
-| 10 | -4.3310 |
-| 11 | +0.0055 |
-| 12 | -3.1616 |
-| 13 | +1.1585 |
-| 14 | +3.1508 |
-| 15 | +2.8696 |
-| 16 | +3.4264 |
-| 17 | +1.7093 |
-| 18 | -0.9664 |
-| 19 | +0.5227 |
-| 20 | +0.9886 |
-| 21 | -2.6135 |
-| 22 | -4.5593 |
-| 23 | +0.4749 |
-| 24 | -4.4941 |
-| 25 | -2.0339 |
-| 26 | +6.6825 |
-| 27 | +1.5653 |
-| 28 | -4.0315 |
-| 29 | -1.4928 |
-| 30 | +0.9423 |
+| 1 | -2.1787 |
+| 2 | -4.5873 |
+| 3 | -4.5874 |
+| 4 | -1.4033 |
+| 5 | +4.8554 |
+| 6 | -1.5860 |
+| 7 | -1.6824 |
+| 8 | -0.5524 |
+| 9 | -0.9422 |
+| 10 | +2.1118 |
+| 11 | -2.4166 |
+| 12 | -1.0608 |
+| 13 | +1.2937 |
+| 14 | +2.4320 |
+| 15 | -1.0623 |
+| 16 | -2.7520 |
+| 17 | +2.4233 |
+| 18 | -2.8606 |
+| 19 | -0.4853 |
+| 20 | -3.3353 |
+| 21 | +3.1764 |
+| 22 | -0.2417 |
+| 23 | -5.2426 |
+| 24 | -4.5578 |
+| 25 | -2.7445 |
+| 26 | +4.5045 |
+| 27 | -7.3988 |
+| 28 | -0.7787 |
+| 29 | +2.1541 |
+| 30 | -3.1019 |
