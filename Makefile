@@ -47,11 +47,11 @@ convert: cosim layout
 # comparator offset, and skew, gain and delay spread, over 30 mismatch samples at typical
 sweep-comparator: layout
 	signoff sim signoff/yucta.toml comparator --corner tt_1v20_27c --samples 30 --out build/sweep/comparator -j 8; status=$$?; \
-	$(PYTHON) benches/sweep.py comparator --cores 8 --design "commit $$(git rev-parse --short HEAD)" && exit $$status
+	$(PYTHON) benches/sweep.py comparator --cores 8 --design "commit $$(git rev-parse --short HEAD), front end extracted" && exit $$status
 
 sweep-ramp: layout
 	signoff sim signoff/yucta.toml ramp --corner tt_1v20_27c --samples 30 --out build/sweep/ramp -j 8; status=$$?; \
-	$(PYTHON) benches/sweep.py ramp --cores 8 --design "commit $$(git rev-parse --short HEAD)" && exit $$status
+	$(PYTHON) benches/sweep.py ramp --cores 8 --design "commit $$(git rev-parse --short HEAD), front end extracted" && exit $$status
 
 # the block benches at the crossed corners (benches/crossed.toml)
 crossed: layout

@@ -6,13 +6,13 @@ It finds the threshold with a bisection of nine conversions on the input and ref
 the top plates, so the offset below holds the mismatch of the preamplifier, both latches,
 the switches and the array. It is the top-plate difference (p minus n) at which the
 decision changes, resolved to about 0.03 mV.
-Each sample is its own fixed-seed mismatch draw at tt_1v20_27c, simulated on the schematic of commit a42a5ed.
+Each sample is its own fixed-seed mismatch draw at tt_1v20_27c, simulated on the schematic of commit a42a5ed, front end extracted.
 
 The page was made by
 
 ```
 signoff sim signoff/yucta.toml comparator --corner tt_1v20_27c --samples 30 --out build/sweep/comparator -j 8
-python3 benches/sweep.py comparator --samples 30 --runs build/sweep/comparator --page doc/sweeps/comparator.md --design 'commit a42a5ed'
+python3 benches/sweep.py comparator --samples 30 --runs build/sweep/comparator --page doc/sweeps/comparator.md --design 'commit a42a5ed, front end extracted'
 ```
 
 ## Summary

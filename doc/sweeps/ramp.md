@@ -5,13 +5,13 @@ comparators on a piecewise ramp, six levels on both slopes per channel, and step
 split half after each hold. Skew is the largest difference of the two channels' sampling
 delays over the levels, gain mismatch compares the channels' sampling gains over their
 arrays' reach, and the delay spread is the largest minus the smallest delay of a channel.
-Each sample is its own fixed-seed mismatch draw at tt_1v20_27c, simulated on the schematic of commit a42a5ed.
+Each sample is its own fixed-seed mismatch draw at tt_1v20_27c, simulated on the schematic of commit a42a5ed, front end extracted.
 
 The page was made by
 
 ```
 signoff sim signoff/yucta.toml ramp --corner tt_1v20_27c --samples 30 --out build/sweep/ramp -j 8
-python3 benches/sweep.py ramp --samples 30 --runs build/sweep/ramp --page doc/sweeps/ramp.md --design 'commit a42a5ed'
+python3 benches/sweep.py ramp --samples 30 --runs build/sweep/ramp --page doc/sweeps/ramp.md --design 'commit a42a5ed, front end extracted'
 ```
 
 ## Summary
