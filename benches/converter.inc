@@ -13,15 +13,6 @@
 * failed without a path to ground; 1e12 ohm on 1.1 pF is a time constant of about a second.
 .option rshunt=1e12
 
-* Accuracy of the code benches (convert, levels, trim). They read words, not waveforms, and
-* reltol 3e-4 gave the same 32 codes of the levels bench at tt_1v20_27c and ss_1v08_m40c as
-* the project's 1e-4, at 0.69 of the CPU time, and the same eight words of convert at tt;
-* 1e-3 moved one code of the levels at ss by 1 LSB (channel A at +0.70 V), so the levels and
-* convert keep 3e-4 (trim, whose figure 1e-3 did not move, sets its own). The ramp and block
-* benches keep signoff's 1e-4: at 3e-4 the ramp's skew between identical channels read
-* 1.36 ps against 0.14 ps. This line comes after signoff's options and wins.
-.option reltol=3e-4
-
 * timing
 .param tclk = {1/240e6}
 .param trst = {tclk/2}

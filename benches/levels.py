@@ -4,7 +4,6 @@ Each run lasts until channel B's first valid word; the first valid word of each 
 is its code for that level. Each run has its own folder.
 """
 
-import concurrent.futures
 import os
 import sys
 from pathlib import Path
@@ -19,9 +18,8 @@ from measure import fit, words  # noqa: E402
 LEVELS = np.linspace(-0.70, 0.70, 16)
 STOP = 155e-9
 
-# ngspice processes side by side. signoff counts this command as one run of its pool, and
-# its three corners start with the convert runs, so the levels run one after another.
-PROCESSES = 1
+# The levels run one after another, and two at a time only where whole.run_all finds cores
+# that signoff's pool leaves free.
 
 
 def body(level, folder):
@@ -37,17 +35,16 @@ rusage all
 .endc"""
 
 
-def convert(index, level, top, vdd):
+def convert(index, level, top, vdd, started=None):
     folder = top / f"level{index:02d}"
-    whole.run_batch(folder, f"* levels: {level:+.4f} V", body(level, folder), minutes=40)
+    whole.run_batch(folder, f"* levels: {level:+.4f} V", body(level, folder), minutes=40, started=started)
     time, values = words.read_table(folder / "words.txt", words.columns())
     return words.first_of_each(words.decode(time, values, vdd))
 
 
 def main():
     top, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    with concurrent.futures.ThreadPoolExecutor(min(PROCESSES, len(LEVELS))) as pool:
-        codes = list(pool.map(lambda pair: convert(*pair, top, vdd), enumerate(LEVELS)))
+    codes = whole.run_all(enumerate(LEVELS), lambda pair, started: convert(*pair, top, vdd, started))
     for level, (code_a, code_b) in zip(LEVELS, codes):
         print(f"level {level:+.4f} V: A {code_a} B {code_b}")
     errors = [fit.line_error(LEVELS, [pair[channel] for pair in codes]) for channel in (0, 1)]

@@ -30,19 +30,21 @@ TEST_VDD, TEST_TEMP = 1.2, 27
 # a mismatch sample's trim is checked at both ends of the operating range
 SAMPLE_CONDITIONS = ((1.08, -40), (1.32, 105))
 
-# The sessions of one command run one after another: signoff counts the command as one run
-# of its pool, and a second process beside it would put more ngspice processes than cores.
+# The confirming sessions of a mismatch sample run one after another, and side by side only
+# where whole.run_all finds cores that signoff's pool leaves free.
 
 
 class Session:
     """One ngspice process in pipe mode, stopped after each word to move the input."""
 
-    def __init__(self, folder, body):
+    def __init__(self, folder, body, started=None):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(whole.deck("* trim session", body))
         self.log = open(folder / "run.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if started:
+            started()
         self.started = False
 
     def command(self, line):
@@ -101,11 +103,10 @@ def body(off_a, off_b, vdd, temp):
     lines = [whole.offset_sources(off_a, off_b),
              f".param vdd = {vdd}",
              f".temp {temp}",
-             # The search places the step from 511 to 512 to 1/8 LSB. With reltol 1e-3 in place
-             # of converter.inc's 3e-4, the searches at tt_1v20_27c and ss_1v08_m40c gave the
-             # offsets that 1e-4 and 3e-4 gave (+0.047 LSB in each channel), and the confirming
-             # session at 1.08 V and -40 C the offsets that 3e-4 gave (+0.109 and -0.016 LSB),
-             # at 0.57 of the CPU time. This line follows converter.inc's and wins.
+             # The search places the step from 511 to 512 to 1/8 LSB. reltol 1e-3 in place of
+             # signoff's 1e-4 (this line comes later in the deck and wins) takes about half the
+             # CPU time; the comparison of its searches and confirming sessions with 1e-4 at
+             # the three corners and in two mismatch samples is in doc/failures.md.
              ".option reltol=1e-3",
              "vdiff_src diff 0 0",
              "binp_src inp_src 0 v={vcm} + v(diff)/2",
@@ -117,14 +118,14 @@ def body(off_a, off_b, vdd, temp):
     return "\n".join(lines)
 
 
-def search_both(folder, lsb, vdd, deck_body, expected=(None, None)):
+def search_both(folder, lsb, vdd, deck_body, expected=(None, None), started=None):
     """Both channels' searches in one session. A channel's word leaves on the edge that
     starts its next track, and the other channel tracks twelve counts later, so the input
     is moved for a channel as soon as its word is read. expected holds each channel's
     step where it is known beforehand."""
     finders = {channel: search.StepSearch(lsb, max_conversions=MAX_CONVERSIONS, expected=expected[channel])
                for channel in (0, 1)}
-    session = Session(folder, deck_body)
+    session = Session(folder, deck_body, started)
     try:
         session.set_input(finders[0].next_input())
         for turn in range(2 * MAX_CONVERSIONS):
@@ -180,9 +181,13 @@ def main():
     # confirming sessions, codes on the offset pins: each code moves its channel's step by
     # that many LSB, so the searches start where the step lies at the search's conditions
     expected = (-(found_a.offset_lsb - code_a) * lsb, -(found_b.offset_lsb - code_b) * lsb)
-    for supply, degrees in conditions(vdd, temp, sample):
+    def confirm(condition, started):
+        supply, degrees = condition
         folder = top / f"trimmed_{supply:.2f}v_{degrees:+.0f}c"
-        left_a, left_b = search_both(folder, lsb, supply, body(code_a, code_b, supply, degrees), expected)
+        return search_both(folder, lsb, supply, body(code_a, code_b, supply, degrees), expected, started)
+
+    wanted = conditions(vdd, temp, sample)
+    for (supply, degrees), (left_a, left_b) in zip(wanted, whole.run_all(wanted, confirm, first_done=True)):
         worst = max(worst, report(f"trimmed at {supply:g} V, {degrees:g} C", left_a, left_b, 0, 0))
 
     print(f"offset_lsb = {worst:.4f}")

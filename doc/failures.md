@@ -232,6 +232,37 @@ trim samples' confirming sessions ran side by side while the levels commands sti
 to 11 ngspice processes on 8 cores. Open: one process per trim command, shorter confirming
 sessions that start from the searched step, and a shorter ramp are the next steps.
 
+**Looser reltol for the code benches, second attempt at the budget (F6).** Tried: reltol
+3e-4 in place of signoff's 1e-4 for convert and levels (a line in `benches/converter.inc`),
+1e-3 for trim, confirming trim sessions that start at the expected step, one process per
+command, and the ramp's DAC lines driven from sources. Before CI, one run each on the
+scratch copy of commit 974117d: the 32 level codes at tt and at ss and the eight convert
+words at tt were the same as with 1e-4, at about 0.7 of the CPU time; 1e-3 moved one level
+code at ss by 1 LSB. In CI on a clean clone of commit aede64a the 3e-4 runs failed where they
+had not been tried: levels at ff_1v32_105c stopped at 0.80 ns of its fourth level
+('timestep too small', 1212 iterations at the last point), convert at ss_1v08_m40c stopped
+the same way at 291 ns, and convert at ff_1v32_105c read fit_error_lsb 1.00 against 0.57
+with 1e-4, one word a code off. Cause: with the looser tolerance Newton stalls at some
+event edges of the bridged sequencer and a decision can change; two corners of evidence
+were too few for a setting that every corner uses. Fix: convert and levels keep signoff's
+1e-4 and the CI run was stopped at 22 minutes. Trim keeps 1e-3 only after its searches at
+all three corners and the confirming sessions of two mismatch samples were compared with
+the 1e-4 runs of commit 974117d (next entry).
+
+**Trim at reltol 1e-3, compared with 1e-4.** Runs of commit aede64a with convert and levels
+back at 1e-4, against the CI run of commit 974117d (1e-4, confirming sessions of five
+conversions from 0 V). Searches at 1.2 V and 27 C: +0.047/+0.047 LSB (A/B) at tt, ss and ff
+with both; sample 1 -0.234/-2.562 against -0.328/-2.562; sample 2 +0.891/+3.063 with both.
+Confirming sessions: ss at 1.08 V, -40 C +0.109/-0.016 against +0.141/-0.047; ff at 1.32 V,
+105 C -0.016/-0.016 against +0.047/+0.047; sample 1 +0.578/+0.125 and +0.828/+0.250 against
++0.609/+0.141 and +0.797/+0.328; sample 2 -0.422/+0.375 and -0.547/+0.125 against
+-0.422/+0.328 and -0.516/+0.047. No channel's offset moved by more than 0.094 LSB, inside
+the search's 1/8 LSB bracket, with no common direction, and every session converged; the
+worst trimmed offsets of samples 1 and 2 read 0.578 and 0.797 LSB against 0.469 and 0.750.
+A sample's three sessions took 590 s of CPU with 4 processes on 8 cores, against about
+2,000 s in that CI run. So trim keeps 1e-3; the offset's figures carry the 1/8 LSB
+resolution of the search, which the two settings share.
+
 ## Comparator
 
 **Small inputs decided like the previous decision.** At tt (bench not recorded), inputs of 0.25 LSB were
