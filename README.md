@@ -121,12 +121,12 @@ The same budget is to be the flow's input and output delays once the sequencer g
 
 ## Benches
 
-Every bench is a plain ngspice deck or a Python command that writes its own decks, and `signoff/yucta.toml` and `signoff/frontend.toml` name them. signoff supplies the models, the corner and the mismatch seed. The inputs are driven through 50 ohm from sources at the common mode `vcm`, the clock through 50 ohm with 50 ps edges, the reference through 10 ohm and each supply through 1 ohm. Every transient takes 1 ns as its largest step, because a 20 ps print step would otherwise become the largest step and cost about a third more time for the same figures. The block benches, the ramp and the front end simulate with reltol 1e-4. The benches that read only words loosen it where that was shown not to move their figures: convert and levels take 3e-4 (`benches/converter.inc`: the same 32 level codes at tt and ss and the same eight convert words at tt as 1e-4, at about 0.7 of the CPU time), and trim takes 1e-3 (the same offsets at tt and ss as 3e-4, at 0.57 of its CPU time); 1e-3 moved one level code at ss by 1 LSB, and 3e-4 moved the ramp's skew between identical channels from 0.14 to 1.36 ps.
+Every bench is a plain ngspice deck or a Python command that writes its own decks, and `signoff/yucta.toml` and `signoff/frontend.toml` name them. signoff supplies the models, the corner and the mismatch seed. The inputs are driven through 50 ohm from sources at the common mode `vcm`, the clock through 50 ohm with 50 ps edges, the reference through 10 ohm and each supply through 1 ohm. Every transient takes 1 ns as its largest step, because a 20 ps print step would otherwise become the largest step and cost about a third more time for the same figures. Every bench simulates with reltol 1e-4 except trim, which takes 1e-3 at about half the CPU time: its searches and confirming sessions at the three corners and in two mismatch samples placed each channel's offset within 0.094 LSB of the 1e-4 runs, inside the search's 1/8 LSB bracket. A looser setting for convert and levels failed in CI at two corners (`doc/failures.md`), and 3e-4 moved the ramp's skew between identical channels from 0.14 to 1.36 ps.
 
 | bench | what it runs | figures |
 |---|---|---|
 | convert | the whole converter with the sequencer on a slow ramp inside +-0.70 V, eight valid words (460 ns) | fit_error_lsb, stream_errors, power_mw |
-| levels | 16 DC levels from -0.70 to +0.70 V, each its own run of the whole converter to channel B's first word (155 ns), one run at a time | code_error_lsb |
+| levels | 16 DC levels from -0.70 to +0.70 V, each its own run of the whole converter to channel B's first word (155 ns), one run at a time, or up to three where cores are idle | code_error_lsb |
 | ramp | both channels' front ends, DACs, drivers and comparators (the converter's own cells; the kit inverters of the select and window lines, the DAC drivers' inputs from sources) sampling a piecewise ramp at six levels on both slopes, each sample followed by a step of every split half (217 ns) | skew_ps, delay_spread_ps, gain_mismatch_pct, stress_v, forward_v, fullscale_v, cp_share, each channel's gain and delays |
 | trim | the tester's offset search on the whole converter in one continuous ngspice session, then the trimmed offset where supply or temperature differ from the search's | offset_lsb |
 | frontend | the front end alone, each switch loaded by its channel's array and preamplifier, sampling a piecewise ramp at four levels on both slopes (154 ns) | skew_ps, delay_spread_ps |
@@ -136,7 +136,7 @@ The convert bench judges each word against lines fitted to the other seven words
 
 The ramp bench samples every four cycles on each channel, channel A on edges 4, 8, ... 48 and channel B two cycles later, each after about 6 ns of track. At each edge the input passes a known level (+-0.68 V at both ends of full scale, +-0.34 V at half scale and +-0.02 V near zero) on a slope of +-0.05 V/ns that starts 3.5 ns before the edge, and each level is sampled once rising and once falling. The difference of a level's two held values gives that channel's sampling delay at that level, skew is the largest difference of the two channels' delays over the levels, and the delay spread is the largest minus the smallest delay of a channel. The means of the pairs give each channel's gain, offset and the charge that the preamplifier's input pair holds while the held residue drives it one way. One cycle after each hold every split half moves towards zero, and the channel's gain over that step is its conversion gain, so gain mismatch covers sampling and the whole array together and no single bit's unit mismatch reads as gain. The input keeps its slope for 1.5 ns after each edge and then moves to the far end of full scale, where it waits when the other channel's track opens, so each channel's consecutive samples lie at opposite ends and every track starts with the plate far from the input, the switch's worst case for voltage stress. Held values are read 1.95 ns after the edge, when the input waits at that end and before the other track opens, so the two samples of a level see the same input through the off switch. A second read before the array steps gives each channel's feedthrough from the input, about 1.2e-3 of it with the drawn switch, and the step is corrected by it. Behavioural sources sense the voltage across every device of the four switches (`benches/stress.inc`, written by `benches/make_stress.py` from the switch's netlist).
 
-The trim bench follows the tester. It searches once at 1.2 V and 27 C on the corner's process and mismatch sample: a conversion at zero input places each channel's step from 511 to 512, and bisection in a window of two LSB around it finds the step to 1/8 LSB or better in five conversions a channel, with the input moved for each channel as soon as its word is out. The trim codes round the difference of the two offsets. Where the corner's supply or temperature differ from the search's (ss_1v08_m40c, ff_1v32_105c), a confirming session with the codes on the offset pins repeats the search there, starting in a window of one LSB around the step that the search and the codes put there, which takes three or four conversions a channel while the step has moved less than half an LSB. The sessions of one command run one after another, so that no command adds an ngspice process to signoff's own. At tt_1v20_27c the trimmed offset is the searched offset less the codes. In each mismatch sample the trimmed offset is also found at 1.08 V, -40 C and at 1.32 V, 105 C, and offset_lsb is the worst of the sessions, so the offset drift after the tester's trim is judged under mismatch at both ends of the operating range.
+The trim bench follows the tester. It searches once at 1.2 V and 27 C on the corner's process and mismatch sample: a conversion at zero input places each channel's step from 511 to 512, and bisection in a window of two LSB around it finds the step to 1/8 LSB or better in five conversions a channel, with the input moved for each channel as soon as its word is out. The trim codes round the difference of the two offsets. Where the corner's supply or temperature differ from the search's (ss_1v08_m40c, ff_1v32_105c), a confirming session with the codes on the offset pins repeats the search there, starting in a window of one LSB around the step that the search and the codes put there, which takes three or four conversions a channel while the step has moved less than half an LSB. A command bench (levels, trim) runs its ngspice processes one after another, and adds up to two beside them only where at least two cores hold no ngspice process and one of its own runs has ended (`benches/whole.py`), which is once signoff's pool has started all its runs, so that the cores left idle at the end of the pool work and no more ngspice processes run than cores. At tt_1v20_27c the trimmed offset is the searched offset less the codes. In each mismatch sample the trimmed offset is also found at 1.08 V, -40 C and at 1.32 V, 105 C, and offset_lsb is the worst of the sessions, so the offset drift after the tester's trim is judged under mismatch at both ends of the operating range.
 
 Longer runs are make targets outside CI, each recorded under `doc/` with the command that made it: `make sweep-comparator` (comparator offset over 30 samples, `doc/sweeps/comparator.md`), `make sweep-ramp` (skew, gain mismatch and delay spread over 30 samples, `doc/sweeps/ramp.md`) and `make crossed` (the block benches at the crossed corners, `doc/crossed_corners.md`).
 
