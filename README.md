@@ -134,7 +134,7 @@ Every bench is a plain ngspice deck or a Python command that writes its own deck
 
 The convert bench judges each word against lines fitted to the other seven words, with one slope for both channels and an intercept per channel, so that one wrong word shows its whole error. The levels bench fits a line to each channel's 16 codes. The first valid word of each channel is its code for a level.
 
-The ramp bench samples every four cycles on each channel, channel A on edges 4, 8, ... 48 and channel B two cycles later, each after about 6 ns of track. At each edge the input passes a known level (+-0.68 V at both ends of full scale, +-0.34 V at half scale and +-0.02 V near zero) on a slope of +-0.05 V/ns that starts 3.5 ns before the edge, and each level is sampled once rising and once falling. The difference of a level's two held values gives that channel's sampling delay at that level, skew is the largest difference of the two channels' delays over the levels, and the delay spread is the largest minus the smallest delay of a channel. The means of the pairs give each channel's gain, offset and the charge that the preamplifier's input pair holds while the held residue drives it one way. One cycle after each hold every split half moves towards zero, and the channel's gain over that step is its conversion gain, so gain mismatch covers sampling and the whole array together and no single bit's unit mismatch reads as gain. The input keeps its slope for 1.5 ns after each edge and then moves to the far end of full scale, where it waits when the other channel's track opens, so each channel's consecutive samples lie at opposite ends and every track starts with the plate far from the input, the switch's worst case for voltage stress. Held values are read 1.95 ns after the edge, when the input waits at that end and before the other track opens, so the two samples of a level see the same input through the off switch. A second read before the array steps gives each channel's feedthrough from the input, about 1.2e-3 of it with the drawn switch, and the step is corrected by it. Behavioural sources sense the voltage across every device of the four switches (`benches/stress.inc`, written by `benches/make_stress.py` from the switch's netlist).
+The ramp bench samples every four cycles on each channel, channel A on edges 4, 8, ... 48 and channel B two cycles later, each after about 6 ns of track. At each edge the input passes a known level (+-0.68 V at both ends of full scale, +-0.34 V at half scale and +-0.02 V near zero) on a slope of +-0.05 V/ns that starts 3.5 ns before the edge, and each level is sampled once rising and once falling. The difference of a level's two held values gives that channel's sampling delay at that level, skew is the largest difference of the two channels' delays over the levels, and the delay spread is the largest minus the smallest delay of a channel. The means of the pairs give each channel's gain, offset and the charge that the preamplifier's input pair holds while the held residue drives it one way. One cycle after each hold every split half moves towards zero, and the channel's gain over that step is its conversion gain, so gain mismatch covers sampling and the whole array together and no single bit's unit mismatch reads as gain. The input keeps its slope for 1.5 ns after each edge and then moves to the far end of full scale, where it waits when the other channel's track opens, so each channel's consecutive samples lie at opposite ends and every track starts with the plate far from the input, the switch's worst case for voltage stress. Held values are read 1.95 ns after the edge, when the input waits at that end and before the other track opens, so the two samples of a level see the same input through the off switch. A second read before the array steps gives each channel's feedthrough from the input, about 1.2e-3 of it with the drawn switch, and the step is corrected by it. After the transient, lines of the control block take the largest voltage across every device of the four switches from the saved node voltages (written into the deck by `benches/make_stress.py` from the switch's netlist; the switch bench takes the same from behavioural sources in `benches/stress.inc`).
 
 The trim bench follows the tester. It searches once at 1.2 V and 27 C on the corner's process and mismatch sample: a conversion at zero input places each channel's step from 511 to 512, and bisection in a window of two LSB around it finds the step to 1/8 LSB or better in five conversions a channel, with the input moved for each channel as soon as its word is out. The trim codes round the difference of the two offsets. Where the corner's supply or temperature differ from the search's (ss_1v08_m40c, ff_1v32_105c), a confirming session with the codes on the offset pins repeats the search there, starting in a window of one LSB around the step that the search and the codes put there, which takes three or four conversions a channel while the step has moved less than half an LSB. A command bench (levels, trim) runs its ngspice processes one after another, and adds up to two beside them only where at least two cores hold no ngspice process and one of its own runs has ended (`benches/whole.py`), which is once signoff's pool has started all its runs, so that the cores left idle at the end of the pool work and no more ngspice processes run than cores. At tt_1v20_27c the trimmed offset is the searched offset less the codes. In each mismatch sample the trimmed offset is also found at 1.08 V, -40 C and at 1.32 V, 105 C, and offset_lsb is the worst of the sessions, so the offset drift after the tester's trim is judged under mismatch at both ends of the operating range.
 

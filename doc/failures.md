@@ -263,6 +263,18 @@ A sample's three sessions took 590 s of CPU with 4 processes on 8 cores, against
 2,000 s in that CI run. So trim keeps 1e-3; the offset's figures carry the 1/8 LSB
 resolution of the search, which the two settings share.
 
+**Planted phase-path fault unread at ss.** In the CI run of commit b6ab2e0 (42.9 minutes,
+272 core-minutes, every row's run finished) the ramp bench under the planted phase-path
+fault stopped at ss_1v08_m40c at 7.8 ns ('timestep too small', trouble with node
+stress_xswpa), so the fault's skew row gave no value and the faults check failed. Cause: the
+eight behavioural sources that formed the stress figures put nested max() and abs() of
+twenty node voltages into the matrix, whose kinks stall Newton where the shifted hold phase
+meets them. Fix: `benches/make_stress.py` writes the same largest values as lines of the
+ramp's control block, read from the saved node voltages after the transient, so no source
+sits in the matrix. At ss the nominal ramp then read stress 1.42085 V (the same as with the
+sources), skew 1.238 ps (1.227) and gain mismatch 0.0183%, and the faulted ramp ran and
+read 95.3 ps of skew.
+
 ## Comparator
 
 **Small inputs decided like the previous decision.** At tt (bench not recorded), inputs of 0.25 LSB were
