@@ -18,6 +18,13 @@ Yucta ramp: both channels' front ends sample a piecewise ramp, then step their w
 .include ../circuits/comparator.spice
 .include ../circuits/cdac.spice
 
+* Operating point: under the planted phase-path fault at ff_1v32_105c the first Newton
+* solve from zero gave NaN at every node and ngspice's fallbacks failed too. Starting with
+* gmin stepping instead let the operating point of all 17 runs of the sign-off (the three
+* corners, eight samples, three at 1.32 V and the fault's three) converge; rshunt=1e12 made
+* the tt runs fail. This changes how the operating point is found, not the circuit.
+.option noopiter
+
 * parameters
 .param tclk = {1/240e6}
 .param tctl = 0.5n                  ; clock edge to a control line, as in the converter
