@@ -13,7 +13,7 @@ Yucta is a two-channel time-interleaved 10-bit SAR ADC on IHP SG13G2 for the vid
 
 ## Results
 
-All figures come from the sign-off run that CI makes, here the run of commit 974117d on a clean clone on 2026-12-20. The sampling front end (four switches, phase generator and the routes between them) is drawn and simulated extracted (wire capacitance) in every bench; every other analog block is schematic, as transistors, and the sequencer runs in Verilator inside ngspice. The real-number model is not built, so the rows that need it are open.
+All figures come from the sign-off run that CI makes, here the run of commit bc6afae on a clean clone on 2026-12-20. The sampling front end (four switches, phase generator and the routes between them) is drawn and simulated extracted (wire capacitance) in every bench; every other analog block is schematic, as transistors, and the sequencer runs in Verilator inside ngspice. The real-number model is not built, so the rows that need it are open.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
@@ -23,24 +23,24 @@ All figures come from the sign-off run that CI makes, here the run of commit 974
 | power, analog supply and reference, 20 MS/s | 0.297 mW | 1.0 mW | extracted front end | convert, tt_1v20_27c |
 | code error against the line of 16 levels, tt | 0.44 LSB | 2 LSB | extracted front end | levels, tt_1v20_27c |
 | code error against the line of 16 levels, worst corner | 1.65 LSB | 3 LSB | extracted front end | levels, ss_1v08_m40c (ff 0.36) |
-| inter-channel skew, nominal (worst level) | 1.17 ps | 15 ps (stretch 5 ps) | extracted front end | ramp, ss_1v08_m40c (tt 0.14, ff 0.38) |
-| inter-channel skew, 8 mismatch samples | 9.40 ps | 15 ps | extracted front end | ramp, tt_1v20_27c, sample 6 (the others 0.96 to 8.37) |
-| sampling-delay spread of a channel over six levels (the project's row) | 8.64 ps nominal, 10.08 ps in the samples | 20 ps | extracted front end | ramp, ss_1v08_m40c; tt sample 1 |
-| gain mismatch, nominal | 0.018% | 0.2% | extracted front end | ramp, ss_1v08_m40c (tt 0.019, ff 0.018) |
-| gain mismatch, 8 mismatch samples | 0.036% | 0.2% | extracted front end | ramp, tt_1v20_27c, sample 1 |
+| inter-channel skew, nominal (worst level) | 1.16 ps | 15 ps (stretch 5 ps) | extracted front end | ramp, ss_1v08_m40c (tt 0.16, ff 0.38) |
+| inter-channel skew, 8 mismatch samples | 8.05 ps | 15 ps | extracted front end | ramp, tt_1v20_27c, sample 7 (the others 0.95 to 6.93) |
+| sampling-delay spread of a channel over six levels (the project's row) | 8.66 ps nominal, 9.33 ps in the samples | 20 ps | extracted front end | ramp, ss_1v08_m40c; tt sample 2 |
+| gain mismatch, nominal | 0.019% | 0.2% | extracted front end | ramp, tt_1v20_27c (ss 0.019, ff 0.016) |
+| gain mismatch, 8 mismatch samples | 0.023% | 0.2% | extracted front end | ramp, tt_1v20_27c, sample 3 |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| in the switches at vdd = 1.32 V | 1.421 V (not met) | 1.32 V | extracted front end | ramp, ss_1v08_m40c at 1.32 V (tt 1.389, ff 1.367) |
 | largest forward junction bias in the switches | 0.228 V (not met) | reverse-biased | extracted front end | ramp, ss_1v08_m40c (printed as forward_v, no row) |
-| inter-channel offset after search and trim, nominal | 0.19 LSB | 1 LSB | extracted front end | trim, ss_1v08_m40c (tt and ff 0.00) |
-| inter-channel offset after search and trim, 4 mismatch samples, each at 1.2 V 27 C, 1.08 V -40 C and 1.32 V 105 C | 0.75 LSB | 1 LSB | extracted front end | trim, tt_1v20_27c, sample 2 at 1.08 V and -40 C (samples 1, 3, 4: 0.47, 0.38, 0.28) |
+| inter-channel offset after search and trim, nominal | 0.13 LSB | 1 LSB | extracted front end | trim, ss_1v08_m40c (tt and ff 0.00) |
+| inter-channel offset after search and trim, 4 mismatch samples, each at 1.2 V 27 C, 1.08 V -40 C and 1.32 V 105 C | 0.80 LSB | 1 LSB | extracted front end | trim, tt_1v20_27c, sample 2 at 1.08 V and -40 C (samples 1, 3, 4: 0.58, 0.42, 0.27) |
 | skew of the front end alone | 0.54 ps | 15 ps (stretch 5 ps) | extracted layout | frontend, ss_1v08_m40c (tt 0.19, ff 0.09) |
 | front end's DRC, LVS, area | 0 errors, match, 20,586 um2 (1,002 fF of wiring) | | extracted layout | signoff/frontend.toml |
 | model SNDR, -1 dBFS near 5.9 MHz | not built | 53 dB (stretch 57 dB) | model | |
 | model against transistor codes, 16 levels | not built | 2 LSB | model | |
 | full scale at the input, differential | +-0.763 V (tt, ff) to +-0.770 V (ss) | | extracted front end | ramp, all three corners |
 | top-plate parasitic as a share of C_total, all split halves moving | 5.9% (ss) to 8.3% (ff) | 4.5% budget | extracted front end | ramp, all three corners |
-| input feedthrough of the off switches onto the held plates | 1.4e-3 (1,310 to 1,512 ppm) | | extracted front end | ramp, all runs |
+| input feedthrough of the off switches onto the held plates | 1.4e-3 (1,313 to 1,513 ppm) | | extracted front end | ramp, all runs |
 
-The front end's configuration ends SIGNOFF PASS: DRC, LVS, extraction, its skew row and its planted route fault. The converter's ends SIGNOFF OPEN: every row that ran is met except switch_stress, the planted phase-path fault is caught, and the rows of the model, the sequencer's bench and its flow wait for those parts (`signoff/pending`). signoff also noted that the ramp bench's operating point converged only through ngspice's transient fallback. The offset in mismatch sample 2 (0.75 LSB) is within its limit but above the 0.67 LSB that the architecture allocates, because the trimmed channels drift 0.58 LSB apart between 27 C and -40 C in that sample.
+The front end's configuration ends SIGNOFF PASS: DRC, LVS, extraction, its skew row and its planted route fault. The converter's ends SIGNOFF OPEN: every row that ran is met except switch_stress, the planted phase-path fault is caught, and the rows of the model, the sequencer's bench and its flow wait for those parts (`signoff/pending`). signoff also noted that the ramp bench's operating point converged only through ngspice's transient fallback at some corners. The offset in mismatch sample 2 (0.80 LSB) is within its limit but above the 0.67 LSB that the architecture allocates, because the trimmed channels drift 0.63 LSB apart between 27 C and -40 C in that sample (`doc/failures.md`). The 30-sample sweeps (`doc/sweeps/`) give skew sigma 2.87 ps with worst 9.99 ps, at the 10 ps allocation, and comparator offset sigma 2.95 mV.
 
 The block benches are not part of sign-off. Their figures below come from `signoff sim signoff/yucta.toml BENCH --corner CORNER` runs on the schematic made while designing: the comparator and dac benches on the circuits of commit 6d7af04 (the first-cut switch), the switch bench on commit 1620582 and the phases bench on commit f73bac4 (both with the switch after the F1 repair, before the front end was drawn).
 
@@ -50,7 +50,7 @@ The block benches are not part of sign-off. Their figures below come from `signo
 | comparator decision, strobe to SR latch, 0.25 LSB input | 883 ps (1.18 ns budget) | comparator, ss_1v08_m40c |
 | preamplifier gain | 5.36 (ff) to 6.65 (ss) | comparator, all three corners |
 | comparator input noise, .noise estimate | 180 to 264 uV rms (0.37 mV budget) | comparator, all three corners |
-| comparator offset over 30 mismatch samples | sigma 2.75 mV, worst +6.68 mV | comparator, tt_1v20_27c (`doc/sweeps/comparator.md`) |
+| comparator offset over 30 mismatch samples | sigma 2.95 mV, worst -7.40 mV | comparator, tt_1v20_27c, commit a42a5ed (`doc/sweeps/comparator.md`) |
 | switch on-resistance at 0.27 / 0.65 / 1.03 V | 82 / 97 / 114 ohm (150 ohm budget) | switch, ss_1v08_m40c |
 | single-ended sampling-delay spread, 0.27 to 1.03 V | 14.6 ps (tt), 32.5 ps (ss), 15.4 ps (ff) | switch, all three corners |
 | clock to trkb, each channel | 117 ps (ff) to 223 ps (ss) | phases, all three corners |
@@ -142,19 +142,19 @@ Longer runs are make targets outside CI, each recorded under `doc/` with the com
 
 ## Simulation time
 
-The whole converter simulates at about 0.9 s per simulated ns on one core with a 1 ns largest step (convert at tt, 460 ns, 416 s of CPU in a `signoff sim` run on a quiet machine), against 1.2 to 1.5 s/ns with a 20 ps largest step. The final CI run on a clean clone, 8 cores, gave these times (the `time` of `.ci/run`, and per bench `python3 benches/cpu_report.py`, which `.ci/run` prints and which reads the CPU time of every ngspice run).
+The whole converter simulates at about 0.9 s per simulated ns on one core with a 1 ns largest step (convert at tt, 460 ns, 416 s of CPU in a `signoff sim` run on a quiet machine), and about 1.2 s/ns with eight ngspice processes on eight cores, as in CI. The final CI run on a clean clone, 8 cores, gave these times (the `time` of `.ci/run`, and per bench `python3 benches/cpu_report.py`, which `.ci/run` prints and which reads the CPU time of every ngspice run of the rows; the faults' runs count in the user time only).
 
-| | final CI run, commit 974117d, 2026-12-20 | budget at the end of this work |
-|---|---|---|
-| wall time of `.ci/run` | 79.4 min | 55 min |
-| user CPU time of `.ci/run` | 485 core-min | 370 core-min |
-| frontend (3 runs, extracted), CPU | 6.8 min | |
-| convert (3 runs), CPU | 25.7 min | |
-| levels (3 commands of 16 runs), CPU | 154.6 min | |
-| ramp (14 runs), CPU | 88.8 min | |
-| trim (7 commands, 17 sessions), CPU | 189.0 min | |
+| | final CI run, commit bc6afae, 2026-12-20 | budget | CI run of commit 974117d |
+|---|---|---|---|
+| wall time of `.ci/run` | 47.6 min | 55 min | 79.4 min |
+| user CPU time of `.ci/run` | 297 core-min | 370 core-min | 485 core-min |
+| frontend (3 runs, extracted), CPU | 6.2 min | | 6.8 min |
+| convert (3 runs), CPU | 24.2 min | | 25.7 min |
+| levels (3 commands of 16 runs), CPU | 137.6 min | | 154.6 min |
+| ramp (14 runs), CPU | 46.3 min | | 88.8 min |
+| trim (7 commands, 17 sessions), CPU | 65.5 min | | 189.0 min |
 
-The run misses the budget. Trim is the largest share: each session lasts 551 ns for five conversions a channel, and a mismatch sample holds three. The faults add two more sets of runs (the front end's three, the ramp bench's three) after the rows. The schedule also broke the rule of no more ngspice processes than cores: while the levels commands still ran, the four mismatch samples of trim ran their two confirming sessions side by side, up to 11 processes on 8 cores, which raises each run's CPU time. The previous runs took 101 to 110 minutes and 662 to 706 core-minutes with the first-cut design.
+What brought it inside the budget (`doc/failures.md`): confirming trim sessions that start at the step the search predicts (three or four conversions a channel instead of five), trim at reltol 1e-3 (its offsets within 0.094 LSB of 1e-4), the ramp's DAC lines from sources instead of 68 kit inverters, no command starting more ngspice processes than cores, and the levels and trim commands taking the cores that signoff's pool leaves idle at its end (up to three processes a command, never more than eight on the machine; the largest count seen every 20 s during the run was 8). No ngspice run took more than 15 minutes: the longest deck is convert at ss, about 9 minutes.
 
 ## Repository
 

@@ -231,6 +231,9 @@ the six levels and the whole-array step; the two faults add six runs after the r
 trim samples' confirming sessions ran side by side while the levels commands still ran, up
 to 11 ngspice processes on 8 cores. Open: one process per trim command, shorter confirming
 sessions that start from the searched step, and a shorter ramp are the next steps.
+Outcome after the attempts below: the CI run of commit bc6afae on a clean clone took 47.6
+minutes and 297 core-minutes (levels 137.6, trim 65.5, ramp 46.3, convert 24.2, front end
+6.2 CPU minutes), with at most 8 ngspice processes seen on the 8 cores.
 
 **Looser reltol for the code benches, second attempt at the budget (F6).** Tried: reltol
 3e-4 in place of signoff's 1e-4 for convert and levels (a line in `benches/converter.inc`),
@@ -274,6 +277,28 @@ ramp's control block, read from the saved node voltages after the transient, so 
 sits in the matrix. At ss the nominal ramp then read stress 1.42085 V (the same as with the
 sources), skew 1.238 ps (1.227) and gain mismatch 0.0183%, and the faulted ramp ran and
 read 95.3 ps of skew.
+
+**Operating point of the faulted ramp at ff.** The CI run of commit 4a907d0 (42.6 minutes,
+265 core-minutes, every row's run finished) failed the faults check again: under the
+planted phase-path fault the ramp's operating point at ff_1v32_105c gave NaN at every node
+from the first Newton solve, and the transient fallback failed too, as in sample 15 of the
+sweep. Cause: the first direct Newton solve from zero volts, with the top plates floating
+in hold at time zero, reaches a bias where a device evaluates NaN. Tried on the operating
+points alone (a 5 ps transient) of the 17 decks of that run and of sample 15: rshunt=1e12
+let the faulted ff run converge but failed every tt run; `.option noopiter` (gmin stepping
+first) and cshunt=1e-18 each let all 17 converge, and sample 15 still failed with both.
+Fix: `.option noopiter` in the ramp bench, which changes how the operating point is found
+and not the circuit. Sample 15 of the sweep stays listed as failed.
+
+**Offset of mismatch sample 2 above its allocation.** The trim bench reads 0.797 LSB in
+sample 2 (CI runs of commits b6ab2e0 and 4a907d0; 0.750 LSB with reltol 1e-4 in the run of
+974117d), within the 1 LSB limit but above the 0.67 LSB that the architecture allocates to
+the offset left after trim. Cause: the trim rounds the offsets at 1.2 V and 27 C (0.17 LSB
+left), and between 27 C and -40 C channel A's offset moves by -0.31 LSB and channel B's by
++0.31 LSB in that sample, so the channels drift 0.63 LSB apart; the other samples drift 0.1
+to 0.4 LSB. Not attempted yet: the drift is the comparators' offset drift under mismatch, and
+a larger input pair in the preamplifier, or a trim at both ends of the temperature range,
+would narrow it.
 
 ## Comparator
 
