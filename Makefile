@@ -5,12 +5,16 @@ COSIM := build/cosim/yucta_cosim.so
 GDS := build/layout/frontend.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 RTL := rtl/yucta_cosim.v rtl/sar_channel.sv rtl/sequencer.sv
+MODEL := build/model/yucta_model
+MODEL_SOURCES := model/signal.sv model/channel.sv rtl/sar_channel.sv rtl/sequencer.sv model/converter.sv model/yucta_model.sv
 
-.PHONY: all cosim layout layout-picture test convert sweep-comparator sweep-ramp crossed clean
+.PHONY: all cosim model layout layout-picture test flow convert sweep-comparator sweep-ramp sweep-model plots crossed clean
 
-all: cosim layout
+all: cosim model layout
 
 cosim: $(COSIM)
+
+model: $(MODEL)
 
 layout: $(GDS)
 
@@ -31,15 +35,32 @@ $(COSIM): $(RTL)
 	@# the d_cosim vectors in the decks list stream, control_a, control_b in this order
 	test "$$(grep -o 'VL_DATA([0-9]*,[a-z_]*' build/cosim/yucta_cosim_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ')" = "stream control_a control_b "
 
-test: cosim layout
+# the real-number model of both channels around the sequencer RTL
+$(MODEL): $(MODEL_SOURCES)
+	rm -rf build/model/obj && mkdir -p build/model
+	verilator --binary --timing --build-jobs 2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-BLKSEQ \
+		--top-module yucta_model -Mdir build/model/obj -o yucta_model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+		|| { tail -30 build/model/verilator.log; exit 1; }
+	cp build/model/obj/yucta_model $@
+
+test: cosim model layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/frontend.toml
 	signoff run signoff/yucta.toml
 
-# the whole converter on a ramp at typical, printing its words
+# the whole converter on a ramp at typical, printing each word as it leaves
+CONVERT_LOG := build/convert/spec/convert/tt_1v20_27c/run.log
 convert: cosim layout
-	signoff sim signoff/yucta.toml convert --corner tt_1v20_27c --out build/convert
-	cat build/convert/spec/convert/tt_1v20_27c/post.log
+	@echo "convert: the whole converter on transistors at tt_1v20_27c, about 8 minutes on one core;"
+	@echo "its eight valid words show as they leave, the first after about two minutes"
+	rm -rf build/convert
+	signoff sim signoff/yucta.toml convert --corner tt_1v20_27c --out build/convert > build/convert.log 2>&1 & run=$$!; \
+	tail --pid=$$run -F $(CONVERT_LOG) 2> /dev/null | grep --line-buffered '^yucta word'; \
+	wait $$run; status=$$?; cat build/convert.log; exit $$status
+
+# the sequencer through the stock OpenROAD flow, as the flow bench runs it
+flow:
+	flow/run.sh build/flow/run
 
 # Longer runs outside CI, each recorded under doc/ with the command that made it. A sweep's page
 # lists its failed samples too, and the target then fails with signoff's status.
@@ -52,6 +73,20 @@ sweep-comparator: layout
 sweep-ramp: layout
 	signoff sim signoff/yucta.toml ramp --corner tt_1v20_27c --samples 30 --out build/sweep/ramp -j 8; status=$$?; \
 	$(PYTHON) benches/sweep.py ramp --cores 8 --design "commit $$(git rev-parse --short HEAD), front end extracted" && exit $$status
+
+# the model's SNDR over 30 mismatch samples at the corner where CI finds it lowest, and the
+# spectrum of its worst sample for the datasheet
+MODEL_CORNER ?= ss_1v08_m40c
+sweep-model: model layout
+	signoff sim signoff/yucta.toml model --corner $(MODEL_CORNER) --samples 30 --out build/sweep/model -j 8; status=$$?; \
+	$(PYTHON) benches/sweep.py model --corner $(MODEL_CORNER) --cores 8 --design "commit $$(git rev-parse --short HEAD), front end extracted"; \
+	$(PYTHON) benches/plots.py worst build/sweep/model doc/model_spectrum.png && exit $$status
+
+# the datasheet's plots from a sign-off run (RUNS) and the ramp sweep's page
+RUNS ?= build/signoff/yucta
+plots:
+	$(PYTHON) benches/plots.py levels $(RUNS) doc/levels.png
+	$(PYTHON) benches/plots.py sweep doc/sweeps/ramp.md doc/ramp_sweep.png
 
 # the block benches at the crossed corners (benches/crossed.toml)
 crossed: layout

@@ -1,9 +1,11 @@
-"""CPU time of each bench in sign-off runs, from the logs that its ngspice runs left.
+"""CPU time of each bench in sign-off runs, from the logs that its runs left.
 
 python3 benches/cpu_report.py build/signoff/frontend build/signoff/yucta
 Every deck ends its control block with benches/cpu_seconds.awk, and the command benches
-print the CPU time of all their ngspice runs, both as 'ngspice cpu seconds: N'. A bench
-whose logs hold no such line is an error.
+print the CPU time of all their ngspice runs, both as 'ngspice cpu seconds: N'; the
+sequencer and flow benches, which run no ngspice, print their tools' time as 'cpu seconds:
+N'. A command's own log counts alone, because the decks it ran lie in its folder too. A
+bench whose logs hold no such line is an error.
 """
 
 import re
@@ -11,7 +13,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-CPU = re.compile(r"ngspice cpu seconds: ([\d.]+)")
+CPU = re.compile(r"cpu seconds: ([\d.]+)")
 ELAPSED = re.compile(r"Total elapsed time \(seconds\) = ([\d.]+)")
 
 
@@ -21,7 +23,10 @@ def bench_times(top):
     if not spec.is_dir():
         raise SystemExit(f"{spec} is not there: run signoff first")
     times = {folder.name: [0.0, 0.0, 0] for folder in spec.iterdir() if folder.is_dir()}
+    commands = {log.parent for log in spec.rglob("command.log")}
     for log in spec.rglob("*.log"):
+        if log.name != "command.log" and any(folder in log.parents for folder in commands):
+            continue
         text = log.read_text(errors="replace")
         record = times[log.relative_to(spec).parts[0]]
         found = [float(value) for value in CPU.findall(text)]

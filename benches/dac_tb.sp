@@ -1,4 +1,4 @@
-Yucta cdac and dac_driver of one channel, top plates held
+Yucta cdac and dac_driver of both channels, top plates held
 
 * include
 .include ../circuits/bootstrap_switch.spice
@@ -7,6 +7,9 @@ Yucta cdac and dac_driver of one channel, top plates held
 .include ../circuits/comparator.spice
 .include ../circuits/cdac.spice
 .include ../circuits/logic_interface.spice
+
+* The top plates float in hold, and the small-signal runs need an operating point.
+.option rshunt=1e12
 
 * parameters
 .param tcycle = {1/240e6}
@@ -36,22 +39,20 @@ rinn inn_s inn 50
 xwinp inp vssa cparasitic c=40f
 xwinn inn vssa cparasitic c=40f
 
-* switches held in hold, the preamplifier's tail on and the latch in precharge
+* switches held in hold, the preamplifiers' tails on and the latches in precharge
 xtrk trk vddd vddd vssd sg13g2_inv_1
 xtrkb trkb vssd vddd vssd sg13g2_inv_1
 xhold hold vssd vddd vssd sg13g2_inv_1
 xwtrk trk vssa cparasitic c=20f
 xwtrkb trkb vssa cparasitic c=20f
 xwhold hold vssa cparasitic c=10f
-xswp inp top_p trk trkb vdda vssa bootstrap_switch
-xswn inn top_n trk trkb vdda vssa bootstrap_switch
-xcmp top_p top_n hold strobe outp outn vdda vssa comparator
-.ic v(top_p)={vcm} v(top_n)={vcm} v(outp)=0 v(outn)={vdd}
+.ic v(top_pa)={vcm} v(top_na)={vcm} v(outp_a)=0 v(outn_a)={vdd}
+.ic v(top_pb)={vcm} v(top_nb)={vcm} v(outp_b)=0 v(outn_b)={vdd}
 
 * sequencer lines, each the inverse of its signal
-* A dn line moves the p side's a half to ground and the n side's b half to vref. The C8
-* halves stay three cycles each way for the settling, the other bits one cycle, and at
-* the end every bit moves at once for the array's reach.
+* Both channels follow the same lines. A dn line moves the p side's a half to ground and
+* the n side's b half to vref. The C8 halves stay three cycles each way for the settling,
+* the other bits one cycle, and at the end every bit moves at once for the array's reach.
 .param on = {vdd}
 vdn8 l_dn8 0 pwl(0 {on} {t8} {on} {t8 + tedge} 0 {t8 + 3*tcycle} 0 {t8 + 3*tcycle + tedge} {on}
 + {tall} {on} {tall + tedge} 0)
@@ -73,21 +74,80 @@ vc0p l_c0p 0 pwl(0 {on} {t7 + 14*tcycle} {on} {t7 + 14*tcycle + tedge} 0 {t7 + 1
 + {tall} {on} {tall + tedge} 0)
 vquiet quiet 0 {on}
 
-* interface cells, array and drivers
-xli quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet
+* channel A: switches, comparator, interface cells, drivers and array
+xswap inp top_pa trk trkb vdda vssa bootstrap_switch
+xswan inn top_na trk trkb vdda vssa bootstrap_switch
+xcmp_a top_pa top_na hold strobe_a outp_a outn_a vdda vssa comparator
+xli_a quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet
 + l_dn8 l_dn7 l_dn6 l_dn5 l_dn4 l_dn3 l_dn2 l_dn1 l_c0p quiet
-+ outp outn sel win strobe
-+ i_pa8 i_pb8 i_pa7 i_pb7 i_pa6 i_pb6 i_pa5 i_pb5 i_pa4 i_pb4 i_pa3 i_pb3 i_pa2 i_pb2 i_pa1 i_pb1 i_p0
-+ i_na8 i_nb8 i_na7 i_nb7 i_na6 i_nb6 i_na5 i_nb5 i_na4 i_nb4 i_na3 i_nb3 i_na2 i_nb2 i_na1 i_nb1 i_n0
-+ dec vddd vssd logic_interface
-xdrv i_pa8 i_pb8 i_pa7 i_pb7 i_pa6 i_pb6 i_pa5 i_pb5 i_pa4 i_pb4 i_pa3 i_pb3 i_pa2 i_pb2 i_pa1 i_pb1 i_p0
-+ i_na8 i_nb8 i_na7 i_nb7 i_na6 i_nb6 i_na5 i_nb5 i_na4 i_nb4 i_na3 i_nb3 i_na2 i_nb2 i_na1 i_nb1 i_n0
-+ pa8 pb8 pa7 pb7 pa6 pb6 pa5 pb5 pa4 pb4 pa3 pb3 pa2 pb2 pa1 pb1 p0 na8 nb8 na7 nb7 na6 nb6 na5 nb5
-+ na4 nb4 na3 nb3 na2 nb2 na1 nb1 n0
++ outp_a outn_a sel_a win_a strobe_a
++ i_pa8_a i_pb8_a i_pa7_a i_pb7_a i_pa6_a i_pb6_a i_pa5_a i_pb5_a i_pa4_a i_pb4_a i_pa3_a i_pb3_a i_pa2_a i_pb2_a i_pa1_a i_pb1_a i_p0_a
++ i_na8_a i_nb8_a i_na7_a i_nb7_a i_na6_a i_nb6_a i_na5_a i_nb5_a i_na4_a i_nb4_a i_na3_a i_nb3_a i_na2_a i_nb2_a i_na1_a i_nb1_a i_n0_a
++ dec_a vddd vssd logic_interface
+xdrv_a i_pa8_a i_pb8_a i_pa7_a i_pb7_a i_pa6_a i_pb6_a i_pa5_a i_pb5_a i_pa4_a i_pb4_a i_pa3_a i_pb3_a i_pa2_a i_pb2_a i_pa1_a i_pb1_a i_p0_a
++ i_na8_a i_nb8_a i_na7_a i_nb7_a i_na6_a i_nb6_a i_na5_a i_nb5_a i_na4_a i_nb4_a i_na3_a i_nb3_a i_na2_a i_nb2_a i_na1_a i_nb1_a i_n0_a
++ pa8_a pb8_a pa7_a pb7_a pa6_a pb6_a pa5_a pb5_a pa4_a pb4_a pa3_a pb3_a pa2_a pb2_a pa1_a pb1_a p0_a
++ na8_a nb8_a na7_a nb7_a na6_a nb6_a na5_a nb5_a na4_a nb4_a na3_a nb3_a na2_a nb2_a na1_a nb1_a n0_a
 + vref vssa dac_driver
-xdac top_p top_n
-+ pa8 pb8 pa7 pb7 pa6 pb6 pa5 pb5 pa4 pb4 pa3 pb3 pa2 pb2 pa1 pb1 p0 na8 nb8 na7 nb7 na6 nb6 na5 nb5
-+ na4 nb4 na3 nb3 na2 nb2 na1 nb1 n0
+* zero-volt sources between the drivers and the array's moving halves, for the small-signal weights
+vpa8_a pa8_a pa8_a_c dc 0 ac 0
+vpa7_a pa7_a pa7_a_c dc 0 ac 0
+vpa6_a pa6_a pa6_a_c dc 0 ac 0
+vpa5_a pa5_a pa5_a_c dc 0 ac 0
+vpa4_a pa4_a pa4_a_c dc 0 ac 0
+vpa3_a pa3_a pa3_a_c dc 0 ac 0
+vpa2_a pa2_a pa2_a_c dc 0 ac 0
+vpa1_a pa1_a pa1_a_c dc 0 ac 0
+vnb8_a nb8_a nb8_a_c dc 0 ac 0
+vnb7_a nb7_a nb7_a_c dc 0 ac 0
+vnb6_a nb6_a nb6_a_c dc 0 ac 0
+vnb5_a nb5_a nb5_a_c dc 0 ac 0
+vnb4_a nb4_a nb4_a_c dc 0 ac 0
+vnb3_a nb3_a nb3_a_c dc 0 ac 0
+vnb2_a nb2_a nb2_a_c dc 0 ac 0
+vnb1_a nb1_a nb1_a_c dc 0 ac 0
+vp0_a p0_a p0_a_c dc 0 ac 0
+xdac_a top_pa top_na
++ pa8_a_c pb8_a pa7_a_c pb7_a pa6_a_c pb6_a pa5_a_c pb5_a pa4_a_c pb4_a pa3_a_c pb3_a pa2_a_c pb2_a pa1_a_c pb1_a p0_a_c
++ na8_a nb8_a_c na7_a nb7_a_c na6_a nb6_a_c na5_a nb5_a_c na4_a nb4_a_c na3_a nb3_a_c na2_a nb2_a_c na1_a nb1_a_c n0_a
++ vssa cdac
+
+* channel B: switches, comparator, interface cells, drivers and array
+xswbp inp top_pb trk trkb vdda vssa bootstrap_switch
+xswbn inn top_nb trk trkb vdda vssa bootstrap_switch
+xcmp_b top_pb top_nb hold strobe_b outp_b outn_b vdda vssa comparator
+xli_b quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet
++ l_dn8 l_dn7 l_dn6 l_dn5 l_dn4 l_dn3 l_dn2 l_dn1 l_c0p quiet
++ outp_b outn_b sel_b win_b strobe_b
++ i_pa8_b i_pb8_b i_pa7_b i_pb7_b i_pa6_b i_pb6_b i_pa5_b i_pb5_b i_pa4_b i_pb4_b i_pa3_b i_pb3_b i_pa2_b i_pb2_b i_pa1_b i_pb1_b i_p0_b
++ i_na8_b i_nb8_b i_na7_b i_nb7_b i_na6_b i_nb6_b i_na5_b i_nb5_b i_na4_b i_nb4_b i_na3_b i_nb3_b i_na2_b i_nb2_b i_na1_b i_nb1_b i_n0_b
++ dec_b vddd vssd logic_interface
+xdrv_b i_pa8_b i_pb8_b i_pa7_b i_pb7_b i_pa6_b i_pb6_b i_pa5_b i_pb5_b i_pa4_b i_pb4_b i_pa3_b i_pb3_b i_pa2_b i_pb2_b i_pa1_b i_pb1_b i_p0_b
++ i_na8_b i_nb8_b i_na7_b i_nb7_b i_na6_b i_nb6_b i_na5_b i_nb5_b i_na4_b i_nb4_b i_na3_b i_nb3_b i_na2_b i_nb2_b i_na1_b i_nb1_b i_n0_b
++ pa8_b pb8_b pa7_b pb7_b pa6_b pb6_b pa5_b pb5_b pa4_b pb4_b pa3_b pb3_b pa2_b pb2_b pa1_b pb1_b p0_b
++ na8_b nb8_b na7_b nb7_b na6_b nb6_b na5_b nb5_b na4_b nb4_b na3_b nb3_b na2_b nb2_b na1_b nb1_b n0_b
++ vref vssa dac_driver
+* zero-volt sources between the drivers and the array's moving halves, for the small-signal weights
+vpa8_b pa8_b pa8_b_c dc 0 ac 0
+vpa7_b pa7_b pa7_b_c dc 0 ac 0
+vpa6_b pa6_b pa6_b_c dc 0 ac 0
+vpa5_b pa5_b pa5_b_c dc 0 ac 0
+vpa4_b pa4_b pa4_b_c dc 0 ac 0
+vpa3_b pa3_b pa3_b_c dc 0 ac 0
+vpa2_b pa2_b pa2_b_c dc 0 ac 0
+vpa1_b pa1_b pa1_b_c dc 0 ac 0
+vnb8_b nb8_b nb8_b_c dc 0 ac 0
+vnb7_b nb7_b nb7_b_c dc 0 ac 0
+vnb6_b nb6_b nb6_b_c dc 0 ac 0
+vnb5_b nb5_b nb5_b_c dc 0 ac 0
+vnb4_b nb4_b nb4_b_c dc 0 ac 0
+vnb3_b nb3_b nb3_b_c dc 0 ac 0
+vnb2_b nb2_b nb2_b_c dc 0 ac 0
+vnb1_b nb1_b nb1_b_c dc 0 ac 0
+vp0_b p0_b p0_b_c dc 0 ac 0
+xdac_b top_pb top_nb
++ pa8_b_c pb8_b pa7_b_c pb7_b pa6_b_c pb6_b pa5_b_c pb5_b pa4_b_c pb4_b pa3_b_c pb3_b pa2_b_c pb2_b pa1_b_c pb1_b p0_b_c
++ na8_b nb8_b_c na7_b nb7_b_c na6_b nb6_b_c na5_b nb5_b_c na4_b nb4_b_c na3_b nb3_b_c na2_b nb2_b_c na1_b nb1_b_c n0_b
 + vssa cdac
 
 * values for the control block
@@ -102,79 +162,139 @@ xdac top_p top_n
 
 .control
 set num_threads=1
-save v(top_p) v(top_n) v(vref)
-tran 20p $&tstop 0 100p
-let vtop = v(top_p) - v(top_n)
+save v(top_pa) v(top_na) v(top_pb) v(top_nb) v(vref)
+* A 300 ps largest step gives the weights of a 100 ps one to 1e-5 in 60% of the time.
+tran 20p $&tstop 0 300p
+let settle_ns = 0
+let settle_all_ns = 0
 
-* each bit's step from rest, the a half of the p side down and the b half of the n side up
-let before = t8 - 10p
-let after = t8 + 3*tcycle - 10p
-meas tran top_rest find vtop at=$&before
-meas tran top_moved find vtop at=$&after
-let step8 = top_rest - top_moved
-let bit = 7
-let start = t7
-let steps = 0
-while bit ge 0
-  let before = start - 10p
-  let after = start + tcycle - 10p
+foreach side a b
+  let vtop = v(top_p$side) - v(top_n$side)
+
+  * each bit's step from rest, the a half of the p side down and the b half of the n side up
+  let before = t8 - 10p
+  let after = t8 + 3*tcycle - 10p
   meas tran top_rest find vtop at=$&before
   meas tran top_moved find vtop at=$&after
-  let steps = steps + (top_rest - top_moved)
-  let step{$&bit} = top_rest - top_moved
-  let bit = bit - 1
-  let start = start + 2*tcycle
+  let step8 = top_rest - top_moved
+  let bit = 7
+  let start = t7
+  while bit ge 0
+    let before = start - 10p
+    let after = start + tcycle - 10p
+    meas tran top_rest find vtop at=$&before
+    meas tran top_moved find vtop at=$&after
+    let step{$&bit} = top_rest - top_moved
+    let bit = bit - 1
+    let start = start + 2*tcycle
+  end
+
+  * Full scale is the reach of the whole array, whose dummy stays on ground.
+  let before = tall - 10p
+  meas tran top_rest find vtop at=$&before
+  meas tran top_all find vtop at=$&tstop
+  let fullscale = top_rest - top_all
+  let cp_share = reference*511/512/fullscale - 1
+  echo "fullscale_{$side}_v = $&fullscale"
+  echo "cp_share_$side = $&cp_share"
+
+  * Weights in unit capacitors: the step over fullscale/511, nominally 256, 128 ... 2, 1.
+  let unit = fullscale/511
+  let weight = step8/unit
+  echo "weight_{$side}_8 = $&weight"
+  let bit = 7
+  while bit ge 0
+    let weight = step{$&bit}/unit
+    echo "weight_{$side}_{$&bit} = $&weight"
+    let bit = bit - 1
+  end
+
+  * settling of the C8 step, both edges: time from the line's 50% point until the top-plate
+  * difference stays within 0.1 LSB of its value three cycles later
+  let edge = t8
+  let change = 0
+  while change lt 2
+    let final_at = edge + 3*tcycle - 10p
+    meas tran final find vtop at=$&final_at
+    meas tran start_value find vtop at=$&edge
+    let band = final + 0.1*lsb*(start_value - final)/abs(start_value - final)
+    meas tran entered when vtop=$&band cross=last from=$&edge to=$&final_at
+    let settle_ns = max(settle_ns, (entered - edge - tedge/2)*1e9)
+    let edge = edge + 3*tcycle
+    let change = change + 1
+  end
+
+  * the same for the whole array moving at once
+  meas tran start_value find vtop at=$&tall
+  let band = top_all + 0.1*lsb*(start_value - top_all)/abs(start_value - top_all)
+  meas tran entered when vtop=$&band cross=last from=$&tall to=$&tstop
+  let settle_all_ns = max(settle_all_ns, (entered - tall - tedge/2)*1e9)
 end
 
-* Full scale is the reach of the whole array, whose dummy stays on ground.
-let before = tall - 10p
-meas tran top_rest find vtop at=$&before
-meas tran top_all find vtop at=$&tstop
-let fullscale_v = top_rest - top_all
-let cp_share = reference*511/512/fullscale_v - 1
-echo "fullscale_v = $&fullscale_v"
-echo "cp_share = $&cp_share"
-
-* Weights in unit capacitors: the step over fullscale_v/511, nominally 256, 128 ... 2, 1.
-let unit = fullscale_v/511
-let weight_8 = step8/unit
-echo "weight_8 = $&weight_8"
-let bit = 7
-while bit ge 0
-  let weight = step{$&bit}/unit
-  echo "weight_{$&bit} = $&weight"
-  let bit = bit - 1
-end
-let weight_sum = (step8 + steps)/unit
-echo "weight_sum = $&weight_sum"
-
-* settling of the C8 step, both edges: time from the line's 50% point until the top-plate
-* difference stays within 0.1 LSB of its value three cycles later
-let settle_ns = 0
-let edge = t8
-let change = 0
-while change lt 2
-  let final_at = edge + 3*tcycle - 10p
-  meas tran final find vtop at=$&final_at
-  meas tran start_value find vtop at=$&edge
-  let band = final + 0.1*lsb*(start_value - final)/abs(start_value - final)
-  meas tran entered when vtop=$&band cross=last from=$&edge to=$&final_at
-  let settle_ns = max(settle_ns, (entered - edge - tedge/2)*1e9)
-  let edge = edge + 3*tcycle
-  let change = change + 1
-end
+* slower channel, both arrays moving together as in the converter
 echo "settle_ns = $&settle_ns"
-
-* the same for the whole array moving at once
-meas tran start_value find vtop at=$&tall
-let band = top_all + 0.1*lsb*(start_value - top_all)/abs(start_value - top_all)
-meas tran entered when vtop=$&band cross=last from=$&tall to=$&tstop
-let settle_all_ns = (entered - tall - tedge/2)*1e9
 echo "settle_all_ns = $&settle_all_ns"
-
 meas tran vref_low min v(vref) from=$&t8 to=$&tstop
 let vref_droop_mv = (reference - vref_low)*1e3
 echo "vref_droop_mv = $&vref_droop_mv"
+
+* Small-signal weights at rest. The comparator decides where the plates' difference crosses
+* zero, so a decision compares charges, and the array's weights are its capacitance ratios
+* with their mismatch. A large step from rest also moves the preamplifier's pair off balance,
+* whose capacitance then changes, so the steps above read the ratios only through that
+* nonlinearity. Each bit's halves are driven by 1 V of ac, the p side's a half up and the n
+* side's b half down, both channels at once; the weights are in units of the mean unit, and
+* small_reach is all split halves together. The tails stay on: with them off the operating
+* point did not converge.
+* The loop's vectors live in the const plot, which every ac plot sees, and each weight is
+* carried there through a variable before its ac plot is destroyed.
+setplot const
+let bit = 8
+while bit ge 0
+  foreach side a b
+    if bit gt 0
+      alter vpa{$&bit}_$side acmag = 1
+      alter vnb{$&bit}_$side acmag = 1
+      alter vnb{$&bit}_$side acphase = 180
+    else
+      alter vp0_$side acmag = 1
+    end
+  end
+  ac lin 1 1meg 1meg
+  let small = real(v(top_pa) - v(top_na))
+  set small_a = $&small
+  let small = real(v(top_pb) - v(top_nb))
+  set small_b = $&small
+  destroy
+  setplot const
+  let small_a_{$&bit} = $small_a
+  let small_b_{$&bit} = $small_b
+  foreach side a b
+    if bit gt 0
+      alter vpa{$&bit}_$side acmag = 0
+      alter vnb{$&bit}_$side acmag = 0
+    else
+      alter vp0_$side acmag = 0
+    end
+  end
+  let bit = bit - 1
+end
+foreach side a b
+  let total = 0
+  let bit = 8
+  while bit ge 1
+    let total = total + small_{$side}_{$&bit}
+    let bit = bit - 1
+  end
+  let small_reach = abs(total)*reference
+  echo "small_reach_{$side}_v = $&small_reach"
+  let bit = 8
+  while bit ge 0
+    let ratio = small_{$side}_{$&bit}/total*510
+    echo "cap_weight_{$side}_{$&bit} = $&ratio"
+    let bit = bit - 1
+  end
+end
 
 rusage all
 .endc

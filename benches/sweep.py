@@ -2,6 +2,7 @@
 
 python3 benches/sweep.py comparator [--samples 30] [--runs build/sweep/comparator] [--page doc/sweeps/comparator_offset.md]
 python3 benches/sweep.py ramp [--samples 30] [--runs build/sweep/ramp] [--page doc/sweeps/ramp_matching.md]
+python3 benches/sweep.py model --corner ss_1v08_m40c [--samples 30]
 """
 
 import argparse
@@ -35,20 +36,34 @@ BENCHES = {
          "arrays' reach, and the delay spread is the largest minus the smallest delay of a channel."],
         [("skew_ps", "ps"), ("gain_mismatch_pct", "%"), ("delay_spread_ps", "ps")],
     ),
+    "model": (
+        "Model SNDR over mismatch",
+        ["The model bench (`benches/model.py`) runs the ramp, dac and comparators benches on each",
+         "draw, searches and trims the offset on the real-number model at 1.2 V and 27 C, and converts",
+         "a coherent -1 dBFS tone of 1213 cycles in 4096 words (5.92 MHz) with gain untrimmed. Its",
+         "comparator and kT/C noise are estimates from .noise."],
+        [("sndr_db", "dB"), ("spur_nyquist_dbc", "dBc"), ("spur_image_dbc", "dBc"), ("offset_residual_lsb", "LSB")],
+    ),
 }
 
 
 def command(args):
-    return f"signoff sim {CONFIG} {args.bench} --corner {CORNER} --samples {args.samples} --out {args.runs} -j {args.cores}"
+    return f"signoff sim {CONFIG} {args.bench} --corner {args.corner} --samples {args.samples} --out {args.runs} -j {args.cores}"
 
 
 def read_figures(folder, names):
     """{name: value} from a run's logs, or None where the run did not finish cleanly."""
-    logs = [folder / "run.log", folder / "post.log"]
-    text = "\n".join(log.read_text(errors="replace") for log in logs if log.is_file())
-    # ngspice errors void a run, and a run cut short never reaches its elapsed-time line
-    if not text or re.search(r"(?m)^\s*Error\b", text) or "Total elapsed time" not in text:
-        return None
+    if (folder / "command.log").is_file():
+        # a command bench prints its CPU line last, after its figures
+        text = (folder / "command.log").read_text(errors="replace")
+        if "ngspice cpu seconds" not in text:
+            return None
+    else:
+        logs = [folder / "run.log", folder / "post.log"]
+        text = "\n".join(log.read_text(errors="replace") for log in logs if log.is_file())
+        # ngspice errors void a run, and a run cut short never reaches its elapsed-time line
+        if not text or re.search(r"(?m)^\s*Error\b", text) or "Total elapsed time" not in text:
+            return None
     found = {}
     for name in names:
         values = re.findall(rf"(?m)^\s*{name}\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", text, re.I)
@@ -61,7 +76,7 @@ def read_figures(folder, names):
 def collect(args, names):
     """{sample: {name: value} or None} for samples 1 to N; a missing run or figure is None."""
     top = Path(args.runs) / "spec" / args.bench
-    return {sample: read_figures(top / f"{CORNER}_sample_{sample}", names) for sample in range(1, args.samples + 1)}
+    return {sample: read_figures(top / f"{args.corner}_sample_{sample}", names) for sample in range(1, args.samples + 1)}
 
 
 def page(args, values):
@@ -69,9 +84,9 @@ def page(args, values):
     ran = [found for found in values.values() if found is not None]
     failed = [sample for sample, found in values.items() if found is None]
     lines = [f"# {title}", "", *about,
-             f"Each sample is its own fixed-seed mismatch draw at {CORNER}, simulated on the schematic of {args.design}.",
+             f"Each sample is its own fixed-seed mismatch draw at {args.corner}, simulated on the schematic of {args.design}.",
              "", "The page was made by", "", "```", command(args),
-             f"python3 benches/sweep.py {args.bench} --samples {args.samples} --runs {args.runs} --page {args.page} --design '{args.design}'",
+             f"python3 benches/sweep.py {args.bench} --corner {args.corner} --samples {args.samples} --runs {args.runs} --page {args.page} --design '{args.design}'",
              "```", "", "## Summary", "",
              f"{len(values)} samples, {len(ran)} ran, {len(failed)} failed. Sigma is the sample standard deviation,"
              " and worst is the value furthest from zero.", "",
@@ -101,6 +116,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--runs")
     parser.add_argument("--page")
     parser.add_argument("--cores", type=int, default=2, help="the -j of the signoff sim run, for the page")

@@ -59,9 +59,14 @@ def check(log_text, what):
 def run_batch(folder, title, body, minutes, started=None):
     """Run one deck in batch mode in its own folder; returns the log's text. started(),
     where given, is called once the ngspice process exists."""
+    return run_text(folder, deck(title, body), minutes, started)
+
+
+def run_text(folder, text, minutes, started=None):
+    """run_batch for a deck that is already whole."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "run.sp"
-    path.write_text(deck(title, body))
+    path.write_text(text)
     process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True)
     if started:

@@ -39,22 +39,22 @@ and says where that bench still misses or is not built; those items stand in
      - Channel B converts untracked plates in its first pass after reset and flags the word valid.
      - medium
      - A sampled flag per channel, set at its first sampling edge; valid stays low until then.
-     - ``convert`` ``stream_errors``; levels takes the first valid word of each channel. The sequencer bench and the Icarus reset test are not built yet (listed in ``signoff/pending``).
+     - ``convert`` ``stream_errors``; levels takes the first valid word of each channel; the sequencer bench fails any word of a channel that has not sampled since reset, over four resets in mid-conversion, and the Icarus reset test counts such words in ``early_valid``.
    * - R5
      - With the preamplifier's tail on during track, 1 to 4 fC of input-dependent gate charge returns as an S-shaped error of up to 2 LSB.
      - high
      - The tail is off during track and turns on from the non-overlapping hold phase.
-     - levels (linearity rows); the model's block run of this term is not built yet.
+     - levels (linearity rows); the model carries the ramp bench's input-charge term (``charge_a_mv``, ``charge_b_mv``) on the plates, and model_agreement compares it with the transistor levels at tt.
    * - R6
      - At a nominal corner the two channels are one netlist, so the model could not see interleaving spurs.
      - medium
      - The SNDR rows run four mismatch samples at every corner.
-     - model bench (not built yet, listed in ``signoff/pending``).
+     - model bench at every corner in four mismatch samples (rows sndr and sndr_stretch), each channel from its own block runs, printing ``spur_nyquist_dbc`` and ``spur_image_dbc``; the planted boot-capacitor fault must move the model's SNDR (row sndr_typical).
    * - R7
      - One conversion per search point on the noisy model can round to the wrong trim code.
      - medium
-     - The model, when built, averages 64 conversions per search point (not built yet, listed in ``signoff/pending``).
-     - ``tests/test_search.py`` runs the search on a noisy synthetic channel with and without averaging.
+     - The model's search averages 64 conversions per search point.
+     - ``tests/test_search.py`` runs the search on a noisy synthetic channel with and without averaging; the model bench prints ``offset_residual_lsb``.
    * - R8
      - The NMOS preamplifier had almost no tail headroom at ss, -40 C, 1.08 V with inputs at 0.6 V.
      - medium
@@ -74,7 +74,7 @@ and says where that bench still misses or is not built; those items stand in
      - The sequencer's delays were left out of the comparator's half cycle: a comparator needing 1.6 ns passes in ngspice and fails in silicon at the slow corner.
      - high
      - One interface budget, set from the slow corner: 0.5 ns from a clock edge to a control line and 0.4 ns from the decision to the registers. The ngspice bridges carry it, and the kit cells add their own delay. The flow is to use the same numbers as its input and output delays.
-     - convert, levels and trim run with these delays; the flow is not built yet (listed in ``signoff/pending``).
+     - convert, levels and trim run with these delays. The flow (``flow/``, bench ``flow``) takes them as its output and input delays and misses them at its slow corner by 0.54 ns, most of it the clock tree; flow_setup_slack is listed in ``signoff/pending``.
    * - C3
      - Three words per channel and a free line hide a wrong last word (only e/3 shows).
      - medium
@@ -99,7 +99,7 @@ and says where that bench still misses or is not built; those items stand in
      - The block benches loaded their blocks with stand-ins (an 8/0.3 um pair and a plain switch on the DAC, the preamplifier enabled 0.15 ns after sampling), so figures taken from them missed full scale by at least 0.85%.
      - medium
      - The switch, comparator and dac benches instantiate the committed blocks: the switch pair on its channel's array, drivers and preamplifier, the comparator behind the switches with its enable from the phase generator's hold phase and its strobe and outputs on the kit cells, and the array loaded by the real switches and comparator. Each prints the figures that the model takes.
-     - the switch, comparator and dac block benches (``signoff sim``, not judged by a row); model_agreement once the model is built.
+     - the ramp, dac and comparators benches, which the model bench runs at each row's corner and draw (the comparators bench holds both channels behind the extracted front end, the dac bench both arrays); model_agreement at tt.
    * - F4
      - The switches sat inside the channel and the phase generator in the top, with the track routes as equal estimates, so no drawn cell held the routes that set the skew.
      - medium

@@ -85,6 +85,34 @@ def solve(levels, slopes, held, steps, settled=None):
     return Channel(float(gain), float(offset), float(charge), delays, float(np.mean(steps)))
 
 
+def track_constant(tracks, inputs, slopes):
+    """Time constant of a channel's track (s) from its plates trailing a ramp of either slope:
+    input - plate = slope * tau + a constant error."""
+    tracks, inputs, slopes = (np.asarray(value, float) for value in (tracks, inputs, slopes))
+    if not tracks.shape == inputs.shape == slopes.shape or not len(tracks):
+        raise ValueError("track reads, inputs and slopes differ in length")
+    if not (np.any(slopes > 0) and np.any(slopes < 0)):
+        raise ValueError("the track reads need both slopes")
+    matrix = np.column_stack([slopes, np.ones(len(slopes))])
+    (tau, _), *_ = np.linalg.lstsq(matrix, inputs - tracks, rcond=None)
+    if not tau > 0:
+        raise ValueError(f"the plates lead the input (time constant {tau:.3g} s)")
+    return float(tau)
+
+
+def settled_means(values, levels, name, share):
+    """{level: mean of the rising and falling sample} of a channel's settled reads, corrected
+    for the input that reached them through the off switches (share, as channels_of finds it)."""
+    means = {}
+    for index, (level, _) in enumerate(SAMPLES):
+        try:
+            late, moved = values[f"late_{name}{index}"], values[f"in_late_{name}{index}"]
+        except KeyError as missing:
+            raise ValueError(f"the log has no {missing}") from None
+        means.setdefault(levels[level], []).append(late - share * (moved - levels[level]))
+    return {level: float(np.mean(pair)) for level, pair in means.items()}
+
+
 def skew(first, second):
     """Largest difference of the channels' sampling instants over the levels both sampled, s.
     Positive where the second channel samples later."""
@@ -223,6 +251,14 @@ def bench_figures(values, vref, levels, slope):
     }
     for name, channel in channels.items():
         figures[f"conversion_gain_{name}"] = channel.conversion_gain * 2 * vref * HALVES / UNITS
+    for name in channels:
+        try:
+            tracks = [values[f"track_{name}{index}"] for index in range(len(SAMPLES))]
+            inputs = [values[f"in_track_{name}{index}"] for index in range(len(SAMPLES))]
+        except KeyError as missing:
+            raise ValueError(f"the log has no {missing}") from None
+        tau = track_constant(tracks, inputs, [slope * direction for _, direction in SAMPLES])
+        figures[f"bandwidth_{name}_mhz"] = 1 / (2 * np.pi * tau) / 1e6
     figures["feedthrough_ppm"] = coupling * 1e6
     # full scale at the input: the DAC's reach over the sampling gain
     figures["input_fullscale_v"] = min(full_scale(channel, vref)[0] / channel.gain for channel in channels.values())

@@ -27,4 +27,11 @@ module yucta_cosim (
   assign control_b = {~sel_b, ~win_b, ~strobe_b, ~up_b, ~dn_b, ~c0p_b, ~c0n_b};
   assign stream = {data, valid, channel};
 
+  // Each word is printed as it leaves, so that a long run shows its progress.
+  always @(posedge in[15])
+    if (valid) begin
+      $display("yucta word: channel %s, %0d", channel ? "B" : "A", data);
+      $fflush;
+    end
+
 endmodule

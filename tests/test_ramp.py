@@ -94,6 +94,9 @@ def test_bad_samples_fail():
         ramp.solve(levels, slopes, held, [0.0] * 12)
 
 
+TRACK = {"a": 100e-12, "b": 150e-12}     # s, the track's time constant
+
+
 def logged(delays, coupling=0.0, reach=0.75):
     """The bench's measures of both channels. After each sample the input waits at the far
     end (held read), moves on (late read) and reaches the next level (step read); the held
@@ -109,6 +112,9 @@ def logged(delays, coupling=0.0, reach=0.75):
             settling = -0.02 * first + 1e-3 * np.sign(first) + 0.01 * first ** 3
             values[f"in_held_{name}{index}"], values[f"in_late_{name}{index}"] = far, late
             values[f"in_step_{name}{index}"] = following
+            slope = SLOPE * ramp.SAMPLES[index][1]
+            values[f"in_track_{name}{index}"] = level - 0.5e-9 * slope
+            values[f"track_{name}{index}"] = level - 0.5e-9 * slope - slope * TRACK[name] + 2e-4
             values[f"held_{name}{index}"] = first
             values[f"late_{name}{index}"] = value + settling + coupling * (late - level)
             values[f"step_{name}{index}"] = value + settling - np.sign(value) * reach + coupling * (following - level)
@@ -128,12 +134,27 @@ def test_bench_figures_from_logged_measures(tmp_path):
     assert figures["gain_mismatch_pct"] == pytest.approx(0, abs=1e-5)
     assert figures["delay_b_m340_ps"] == pytest.approx(10, rel=1e-6)
     assert figures["stress_v"] == 1.31 and figures["forward_v"] == 0.05
+    assert figures["bandwidth_a_mhz"] == pytest.approx(1 / (2 * np.pi * 100e-12) / 1e6, rel=1e-6)
+    assert figures["bandwidth_b_mhz"] == pytest.approx(1 / (2 * np.pi * 150e-12) / 1e6, rel=1e-6)
     del values["held_b3"]
     with pytest.raises(ValueError, match="held_b3"):
         ramp.bench_figures(values, VREF, levels, slope)
     deck.write_text("* no parameters\n")
     with pytest.raises(ValueError):
         ramp.deck_parameters(deck)
+
+
+def test_track_constant_from_both_slopes():
+    slopes = np.array([1, -1, 1, -1]) * SLOPE
+    inputs = np.array([0.3, 0.3, -0.5, -0.5])
+    assert ramp.track_constant(inputs - slopes * 80e-12 - 1e-3, inputs, slopes) == pytest.approx(80e-12, rel=1e-6)
+    # plates ahead of the input, one slope only, and a short list fail
+    with pytest.raises(ValueError, match="lead"):
+        ramp.track_constant(inputs + slopes * 80e-12, inputs, slopes)
+    with pytest.raises(ValueError, match="both slopes"):
+        ramp.track_constant(inputs, inputs, np.abs(slopes))
+    with pytest.raises(ValueError):
+        ramp.track_constant(inputs[:3], inputs, slopes)
 
 
 def test_feedthrough_stays_out_of_gain_and_skew():

@@ -346,3 +346,90 @@ window is held open for those runs, so the switches tie the plates to the input.
 **Transient run twice.** The rebuilt switch bench took twice its time. Cause: ngspice in
 batch mode runs the transient again when a deck has netlist .meas lines and a control
 block that runs the analysis. Fix: the switch bench ends its control block with quit.
+
+## Sequencer flow
+
+**Setup slack at the slow corner.** The stock OpenROAD flow of the sequencer (flow bench,
+`flow/run.sh`; Liberty slow at 1.08 V and 125 C, fast, 5% derate) routes clean but leaves
+-0.543 ns of setup slack at the slow corner (fast +0.063 ns). Every output reaches its pin
+0.95 to 1.04 ns after the clock edge that launches it, against the interface budget of
+0.5 ns. For strobe_a the clock tree takes 0.60 ns (four buffer levels and the falling-edge
+inverter), clock to Q 0.31 ns and the output buffer 0.12 ns, so the register and buffer
+alone use 0.43 ns of the 0.5 ns. About 100 sinks at the kit's fanout limit of 8 need three
+tree levels or more. Attempts: CTS_BUF_DISTANCE 100 gave a root buffer driving 16 sinks
+(0.56 ns latency, fanout broken); 50 gave four levels and the figure above; 20 gave five
+levels and -0.67 ns after the tree. Counting the budgets from the mean clock arrival at the
+registers instead of the clock pin (an experiment, not committed) makes the outputs pass by
+0.02 ns and moves the miss to the decision inputs (-0.57 ns), whose input buffer, four gates
+and 0.22 ns of setup need about 0.87 ns against 0.4 ns. Together the two paths need about
+1.3 ns at the slow corner where the budgets give 0.9 ns, so the miss cannot be moved into
+either budget by the flow's settings. Not fixed: what would fix it is a strobe formed from
+the clock in the analog domain, as the sampling edge is, with the sequencer preparing its
+enable half a cycle ahead. That changes the interface and every bench of the whole circuit,
+and is listed in `signoff/pending`.
+
+**Density rules.** The kit's KLayout deck reports 15 density items on the 175 um block
+(global density and density over 800 um windows). They hold for a whole chip with its fill
+and cannot be met by a block this small, so the flow bench prints them on their own line
+and leaves them out of the violations, and `signoff/pending` lists them.
+
+## Real-number model
+
+**Bit weights from large steps.** The first model took each bit's weight from the dac bench's
+steps from rest, scaled so that all split halves add up to the array's reach that the ramp
+bench measures. At tt_1v20_27c without mismatch it gave 48.8 dB SNDR with the third harmonic
+at -52.8 dBc (model bench, `signoff sim ... model --samples 0`). Cause: a large step takes
+the preamplifier's pair off balance, and the pair's input capacitance changes with it, so
+C8's step from rest reads 254.2 units where the bits below add up to 250.4, a missing-code
+gap of about 4 LSB at mid-scale that the transistor levels do not show. The comparator
+decides where the plates' difference crosses zero, so a decision compares charges and the
+array's weights are its capacitance ratios. Fix: the dac bench drives each bit's halves with
+1 V of ac at rest and prints the ratios with the draw's mismatch (`cap_weight_a_8` ...), and
+the model scales them to the ramp bench's reach. The same record then gave 58.6 dB.
+
+**Model gain and the planted boot-capacitor fault.** With the weights fixed, the model
+scaled them to the ramp bench's reach (every split half moving) and held gain times input
+plus a pedestal. At tt_1v20_27c its codes on the 16 levels sat up to 2 LSB outside the
+transistors' at the ends of +-0.70 V (0.43% too much gain), and the planted fault (boot
+capacitor ten times too small, on a patched copy) read 57.0 dB against 58.5 dB, so the
+sndr_typical row would not catch it, although the faulted ramp bench's held values lay up to
+12.9 mV off their line. Second attempt: the held value's shape from plates read 0.4 ns
+after each edge, before the preamplifier's tail turns on. The fault then read 32.7 dB, but
+the design's cubic came out expansive (+2.6 LSB at 0.7 V) where the transistor levels show
+-0.57 LSB, the model's SNDR fell to 55.1 dB and its codes moved to 3 LSB off at the ends.
+Cause of both: the ramp bench reads voltages with the tail on, and the pair's input
+capacitance falls as the residue drives it off balance, so the plates' voltage is
+expansive in their charge, while a decision compares charges. Every ramp step also crosses
+zero. Fix (third attempt): the dac bench's steps from rest give the plates' voltage against
+charge (a cubic map), the ramp bench's settled reads go back through it to charge, and the
+model works in charge. The charge slope at tt is then 667.3 units per volt against 667.35
+codes per volt from the transistor levels, the model's codes lie within 1 LSB of them, its
+SNDR reads 58.1 dB, and the fault reads 33.0 dB. At ss_1v08_m40c, though, the same fit gave
+a quadratic term (HD2 -54 dBc, 50.5 dB with the step near zero taken apart) and codes 4 LSB
+off channel B's transistor levels, which show no even order. The plate map is measured on
+one polarity only (the dac bench's steps go down from rest), so an even part of the held
+charge is the map's and not the switches'. Fix (fourth): the held charge is fitted with its
+offset, slope, cube and a step at zero (the input-charge term, carried apart), and the even
+part is left out. On the saved block runs: tt 58.5 dB and codes within 2 LSB of the
+transistor levels, ss 53.0 dB (HD3 -54 dBc) and within 3 LSB, fault 34.8 dB.
+
+## Block benches of the model
+
+**Comparators bench without an operating point.** The first deck, both channels behind the
+extracted front end on lumped plates, failed its operating point after 1.5 minutes (Newton,
+gmin and source stepping all gave NaN; `.option noopiter` and `.nodeset` on the plates did
+not help). Cause: the floating top plates. Fix: `.option rshunt=1e12`, which converges in
+2 s and moves a held plate by far less than 1 uV over the run.
+
+**Comparators bench frames too short for the extracted front end.** Frames of four counts
+with one cycle of track read offset 1.03 mV and pedestal -1.04 mV at tt, against -0.03 mV
+with the schematic front end, because a held value kept 8 to 9% of the previous step; with
+overlapping 12 ns windows the other channel's window opening 3.7 ns before the edge left a
+steady 0.6 mV. Cause: with the extracted front end, opening a window puts a slow
+differential error on the plates (0.9 mV after 3.7 ns, 1.5 uV after 12 ns). Fix: frames of
+six counts with the converter's 12 ns track, B three counts behind A. The disturbance
+itself is listed in `signoff/pending`.
+
+**Small-signal weights with the tails off.** The dac bench's ac run with the preamplifiers'
+tails off, the state in which the input is sampled, found no operating point in 10 minutes.
+The weights are taken with the tails on; as capacitance ratios they do not depend on it.

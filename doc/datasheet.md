@@ -1,0 +1,141 @@
+# Yucta datasheet
+
+Yucta is a two-channel time-interleaved 10-bit SAR ADC on IHP SG13G2 (sg13_lv devices, cap_cmim, rppd) for the video front end of a display or set-top SoC. It converts a differential input at 20 MS/s from one 240 MHz clock and a 0.8 V reference supplied by the SoC. Each channel converts at 10 MS/s in 24 clock cycles, channel B runs 12 cycles behind channel A, and the two channels' words leave as one stream with a channel flag. The converter's figures hold over 1.08 to 1.32 V and -40 to 105 C.
+
+## Using it
+
+The SoC drives the input differentially around a common mode of 0.65 V through about 50 ohm a side, supplies the reference (0.8 V, through at most 10 ohm), the 240 MHz clock and the analog and digital supplies (both 1.08 to 1.32 V, the same voltage). The reference does not follow the supply. After power-up, `reset_n` is asserted and released in the clock's low phase (the flow times its release within 1 ns after a falling edge). Both channels leave reset in hold, so that the boot capacitors charge before the first track. Channel A's first word is valid after about 96 ns and channel B's after about 146 ns, and from then on a word leaves every 50 ns with `valid` high for one clock cycle.
+
+The two channels' offsets differ, and the difference would put a spur at fs/2. A tester trims it once: at 1.2 V and 27 C it steps the input through mid-scale in conversion mode, finds where each channel's word steps from 511 to 512 to 1/8 LSB, and sets the static pins `offset_a` and `offset_b` to the codes that round the difference of the two offsets (`measure/search.py` holds the search the benches use). The sequencer subtracts each channel's code from its words and saturates at 0 and 1023. Gain is not trimmed.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vinp, vinn | in | differential input, common mode 0.65 V, each side 0.27 to 1.03 V at full scale |
+| vref | in | DAC reference, 0.8 V |
+| clk | in | 240 MHz, 50% duty |
+| vdda, vssa | supply | analog, 1.08 to 1.32 V, counted in power |
+| vddd, vssd | supply | sequencer and its interface cells, the same voltage as vdda, not counted in power |
+| reset_n | in | sequencer reset, active low |
+| offset_a[5:0], offset_b[5:0] | in, static | per-channel offset code in LSB, two's complement, subtracted from each word |
+| data[9:0], valid, channel | out | offset-corrected word (saturating at 0 and 1023), its strobe at 20 MS/s, and its channel (0 for A) |
+
+## Levels
+
+Full scale is what the DAC can reach. With top-plate sampling every DAC step is attenuated by the top-plate parasitic, so full scale at the input is vref x 511/512 x C_total/(C_total + Cp) over the channel's sampling gain. -1 dBFS is taken against the full scale measured at each corner.
+
+| figure | value | source and run |
+|---|---|---|
+| full scale at the input, differential | FULLSCALE | ramp bench, extracted front end, CI run RUN |
+| LSB at the input | about 1.49 mV | 2 x full scale / 1024 |
+| top-plate parasitic, share of C_total | CPSHARE | ramp bench, extracted front end, CI run RUN |
+
+## Timing
+
+One conversion takes 24 cycles of the 240 MHz clock:
+
+| count | action |
+|---|---|
+| 0 | DAC returns to rest, window opens, track begins |
+| 3 (rising edge) | sampling edge; the hold phase then turns the preamplifier on |
+| 3, 5, ... 21 (falling edge) | strobes for D9 to D0 |
+| 4, 6, ... 20 (rising edge) | DAC moves for the decision just made |
+| 22, 23 | word formed, offset code subtracted, word registered |
+
+The track phase of each channel ends on the master clock's rising edge through a short path of matched gates, so no sequencer output lies on the path that sets the sampling instant. The sequencer's outputs and inputs carry this interface budget, which the benches set as the co-simulation bridges' delays and which the flow takes as its output and input delays:
+
+| path | budget |
+|---|---|
+| clock edge to a control line (clock tree, register, output buffer) | 0.5 ns |
+| decision to the registers (input buffer, logic, setup) | 0.4 ns |
+| comparator, strobe to decision, of the 2.08 ns half cycle | 1.18 ns less the kit cells' delay |
+
+The routed sequencer does not meet the first two at the flow's slow corner (1.08 V, 125 C): its outputs leave 0.95 to 1.04 ns after the clock edge, and the figures below give the slack. See Open items.
+
+## Performance
+
+FIGURES
+
+## Dynamic range
+
+SNDR comes from a real-number SystemVerilog model of both channels (`model/`) around the sequencer's own RTL, run in Verilator. Each term of the model takes its value from block benches run at the same corner and mismatch draw as the row, so the two channels differ as the transistors do:
+
+| term | equation in the model | block bench and figure |
+|---|---|---|
+| sampling instant | t = t_edge + delay(v), linear between six levels | ramp: delay_a_m680_ps ... delay_b_p680_ps |
+| sampling bandwidth | amplitude x 1/sqrt(1 + (f/f3dB)^2); its phase is in the delay | ramp: bandwidth_a_mhz, bandwidth_b_mhz |
+| held value (charge injection, gain, pedestal, switch nonlinearity) | held = h0 + h1 v + h3 v^3, fitted with a step s x sign(v) to the charge that the settled reads at six levels hold, found through the plate map; the step is the input-charge term below, and an even part is left out because the plate map is measured on one polarity | ramp: late_a0 ... late_b11; dac: the plate map |
+| plate map | V = c1 Q + c3 Q^3, the plates' voltage after a charge of Q unit capacitors, tail on; the model works in volts of c1 | dac: weight_a_0 ... weight_a_8 and fullscale_a_v (steps from rest), the same for b |
+| kT/C | Gaussian, sigma from .noise (an estimate) | comparators: ktc_uv |
+| DAC | plates = held + the moved bits' weights, each c1 x its capacitance in units from a small-signal run | dac: cap_weight_a_0 ... cap_weight_b_8 |
+| feedthrough | plates += share x (input at the strobe - input at the sampling instant) | ramp: feedthrough_ppm |
+| comparator | decides on plates - threshold + noise; threshold = held(offset) | comparators: offset_a_mv, offset_b_mv, noise_a_uv, noise_b_uv (noise an estimate from .noise) |
+| preamplifier input charge (review finding R5) | plates += charge x tanh(plates/0.1 V) | ramp: charge_a_mv, charge_b_mv |
+
+A decision compares charges: the comparator flips where the plates' difference crosses zero, whatever the preamplifier's input capacitance does on the way. The plates' voltage, though, is not linear in their charge once the preamplifier's tail is on, because the pair's input capacitance falls as the residue drives it off balance (a step of C8 from rest reads 254.2 units and the bits below it 250.4). So the model works in charge, expressed in volts of the map's small-signal slope: the ramp bench's settled reads go back through the plate map, and the DAC's weights are its capacitance ratios. At tt_1v20_27c the charge slope found this way is 667.3 units per volt, where the transistor levels give 667.35 codes per volt (levels, CI run of bc6afae).
+
+The model bench runs the ramp, dac and comparators benches, writes the parameters, searches the offset on the model at 1.2 V and 27 C with that draw's comparators there (64 conversions a search point, because the model carries noise), keeps the codes for the corner's own supply and temperature, and converts a coherent tone of 1213 cycles in 4096 words (5.923 MHz) at -1 dBFS. The preamplifier's input range in the charge term (0.1 V) is an assumption, not a block run; with the pair's charge following the residue, the term moves no decision's sign, as the tail that stays off during track intends.
+
+SPECTRUM
+
+## Linearity and matching
+
+LEVELSPLOT
+
+MATCHPLOT
+
+## Area
+
+Only the sampling front end is drawn. The rest is an estimate from the schematics' device areas (`python3 benches/area.py 20586`), and is labelled so.
+
+| block | area (um2) | basis |
+|---|---|---|
+| sampling front end (four switches, phase generator, routes) | 20,586 | drawn and signed off (`signoff/frontend.toml`), extracted layout |
+| two capacitor arrays (2,048 units) | 11,310, estimate | every cap_cmim with 0.6 um around it on each side (rule MIM.b's spacing and as much again for the bottom plate's margin, an assumption) |
+| reference decoupling (three 75 um squares) | 17,419, estimate | the same |
+| two comparators and two DAC drivers | 19,860, estimate | transistor and resistor area times 52, the drawn front end's ratio of area (less its capacitors) to device area; the front end is routed loosely for symmetry, so this is high |
+| sequencer | 30,625 | the die of its OpenROAD flow (175 um square, 722 cells), routed |
+| total | about 99,800, estimate | |
+
+The reference decoupling and the sequencer's die take half of it. The sequencer's die is the flow's floorplan at 45% utilisation and not a floorplan inside the macro.
+
+## Stability and start-up
+
+Yucta holds no feedback amplifier and no self-biased block. The preamplifier is an open-loop differential pair with resistor loads and a tail mirror referenced to a resistor, the latches are regenerative only during a decision, and the bootstrapped switches are clocked. So no stability or start-up row applies.
+
+## How it works
+
+Each channel samples its input on the top plates of a split binary cap_cmim DAC through two bootstrapped NMOS switches. The first decision (D9) is made on the sampled input alone. Each of the bits C8 to C1 is split into a half resting at vref and a half resting at ground, and a decision moves one half on each side in opposite directions, so the comparator's common mode stays near vcm through the conversion. C0 is one unit on each side, and only the side that the last decision names moves. The comparator is a resistively loaded NMOS preamplifier ahead of a StrongARM latch and a NAND SR latch.
+
+The sampling instant is where this design differs from a plain SAR. The track phase of each channel ends on the master clock's rising edge, passed through a shared clock receiver and two NAND gates per channel: the first gates the clock with the channel's select line, the second with its window line. The sequencer prepares select on the falling edge half a cycle ahead and opens the window at the start of track, so no sequencer output and no co-simulation bridge lies on the path that sets the instant. The two channels' paths are identical, and the skew between them is only the mismatch of these few gates and of the switches. The preamplifier's tail turns on from a non-overlapping hold phase that follows the end of track, so the input pair draws no input-dependent charge at the sampling instant.
+
+Each switch turns off on one path whatever its input. At the sampling edge a local inverter from trkb lifts the PMOS gate that ties the switch's gate to the boot capacitor, so the gate is isolated at once, and an NMOS drops it onto the bottom plate, which turns a low input off within picoseconds. A high input stays on the boot capacitor until the bottom-plate pull-down has taken the plate below vdda less a threshold, and that device is sized so that this ends at about the same time. The four switches, the phase generator and the routes between them form one cell, `frontend`, which is drawn from the kit's PCells by `layout/frontend.py` with channel B's half the mirror image of channel A's, so the trk, trkb and hold routes of the two channels are equal by construction. Every bench simulates that cell extracted (wire capacitance).
+
+The sequencer (`rtl/sequencer.sv`, `rtl/sar_channel.sv`) holds both channel counters and their sampled flags, the SAR registers, the DAC controls, strobes, window and select lines, the offset subtraction and the output mux. Each channel's words are marked valid only after it has sampled once since reset. In ngspice it runs in Verilator through d_cosim, and every control line passes through a kit inverter before it reaches an analog block.
+
+## Benches
+
+Every bench is a plain ngspice deck or a Python command that writes its own decks, and `signoff/yucta.toml` and `signoff/frontend.toml` name them. signoff supplies the models, the corner and the mismatch seed. The inputs are driven through 50 ohm from sources at the common mode, the clock through 50 ohm with 50 ps edges, the reference through 10 ohm and each supply through 1 ohm. Every transient takes 1 ns as its largest step. Every bench simulates with reltol 1e-4 except trim, which takes 1e-3 (its offsets within 0.094 LSB of 1e-4 at the three corners and in two mismatch samples).
+
+| bench | what it runs | figures |
+|---|---|---|
+| convert | the whole converter with the sequencer on a slow ramp inside +-0.70 V, eight valid words (460 ns) | fit_error_lsb, stream_errors, power_mw |
+| levels | 16 DC levels from -0.70 to +0.70 V, each its own run of the whole converter to channel B's first word (155 ns); then the model, from the ramp, dac and comparators benches at the same corner, on the same levels | code_error_lsb, model_error_lsb |
+| ramp | both channels' front ends, DACs, drivers and comparators sampling a piecewise ramp at six levels on both slopes, each sample followed by a step of every split half (217 ns) | skew_ps, delay_spread_ps, gain_mismatch_pct, stress_v, forward_v, fullscale_v, cp_share, each channel's gain, delays and bandwidth |
+| trim | the tester's offset search on the whole converter in one continuous ngspice session, then the trimmed offset where supply or temperature differ from the search's | offset_lsb |
+| model | the ramp, dac and comparators benches at the row's corner and draw, then the model with the offset search and a coherent tone | sndr_db, spur_nyquist_dbc, spur_image_dbc, offset_residual_lsb, the noise estimates |
+| model_typical | the same at the typical corner without mismatch, for the planted boot-capacitor fault | sndr_db |
+| sequencer | the self-checking testbench around the model in Verilator (2400 words, four offset settings, resets in mid-conversion) and the reset test in Icarus | failures, words_checked, unknown_outputs |
+| flow | the stock OpenROAD flow of the sequencer, sg13g2_stdcell, 240 MHz, slow and fast Liberty with a 5% derate | violations, setup_slack_ns, hold_slack_ns |
+| frontend | the front end alone, extracted, each switch loaded by its channel's array and preamplifier (154 ns) | skew_ps, delay_spread_ps |
+| comparators, dac | block benches of both channels that the model reads: offset, pedestal and noise of each channel's sampling and comparator; each bit's weight | see the model's terms |
+| switch, phases, comparator | block benches used while designing; no row reads them | |
+
+The convert bench judges each word against lines fitted to the other seven words, with one slope for both channels and an intercept per channel, so that one wrong word shows its whole error. The levels bench fits a line to each channel's 16 codes, and the first valid word of each channel is its code for a level.
+
+The ramp bench samples every four cycles on each channel, channel A on edges 4, 8, ... 48 and channel B two cycles later. At each edge the input passes a known level (+-0.68 V, +-0.34 V and +-0.02 V) on a slope of +-0.05 V/ns that starts 3.5 ns before the edge, and each level is sampled once rising and once falling. The difference of a level's two held values gives that channel's sampling delay at that level, skew is the largest difference of the two channels' delays over the levels, and the delay spread is the largest minus the smallest delay of a channel. The means of the pairs give each channel's gain, offset and the charge that the preamplifier's input pair holds while the held residue drives it one way. One cycle after each hold every split half moves towards zero, and the channel's gain over that step is its conversion gain, so gain mismatch covers sampling and the whole array together. Half a nanosecond before each edge the plates trail the moving input by the slope times the track's time constant, which gives the sampling bandwidth. After the transient the control block takes the largest voltage across every device of the four switches from the saved node voltages (`benches/make_stress.py` writes those lines from the switch's netlist).
+
+The trim bench follows the tester. It searches once at 1.2 V and 27 C on the corner's process and mismatch sample, and where the corner's supply or temperature differ, a confirming session with the codes on the offset pins repeats the search there. In each mismatch sample the trimmed offset is also found at 1.08 V, -40 C and at 1.32 V, 105 C, and offset_lsb is the worst of the sessions. A command bench (levels, trim, model) runs its ngspice processes one after another, and adds up to two beside them only where at least two cores hold no ngspice process and one of its own runs has ended (`benches/whole.py`).
+
+The sequencer's testbench (`tb/sequencer_tb.sv`) queues, at each sampling edge, the word that the model's held value, its threshold and bit weights, the offset code and saturation give, and checks every valid word against it, the channel order, the 12-cycle grid and that no channel's word is valid before that channel has sampled since reset. Its channel terms are set by hand, two channels that differ in gain, threshold and weights, without noise, so that the reference is exact. The input is slightly over full scale and the offset codes include -32 and 31, so words saturate both ways.
