@@ -8,9 +8,6 @@ Yucta cdac and dac_driver of both channels, top plates held
 .include ../circuits/cdac.spice
 .include ../circuits/logic_interface.spice
 
-* The top plates float in hold, and the small-signal runs need an operating point.
-.option rshunt=1e12
-
 * parameters
 .param tcycle = {1/240e6}
 .param tedge = 50p
@@ -89,27 +86,9 @@ xdrv_a i_pa8_a i_pb8_a i_pa7_a i_pb7_a i_pa6_a i_pb6_a i_pa5_a i_pb5_a i_pa4_a i
 + pa8_a pb8_a pa7_a pb7_a pa6_a pb6_a pa5_a pb5_a pa4_a pb4_a pa3_a pb3_a pa2_a pb2_a pa1_a pb1_a p0_a
 + na8_a nb8_a na7_a nb7_a na6_a nb6_a na5_a nb5_a na4_a nb4_a na3_a nb3_a na2_a nb2_a na1_a nb1_a n0_a
 + vref vssa dac_driver
-* zero-volt sources between the drivers and the array's moving halves, for the small-signal weights
-vpa8_a pa8_a pa8_a_c dc 0 ac 0
-vpa7_a pa7_a pa7_a_c dc 0 ac 0
-vpa6_a pa6_a pa6_a_c dc 0 ac 0
-vpa5_a pa5_a pa5_a_c dc 0 ac 0
-vpa4_a pa4_a pa4_a_c dc 0 ac 0
-vpa3_a pa3_a pa3_a_c dc 0 ac 0
-vpa2_a pa2_a pa2_a_c dc 0 ac 0
-vpa1_a pa1_a pa1_a_c dc 0 ac 0
-vnb8_a nb8_a nb8_a_c dc 0 ac 0
-vnb7_a nb7_a nb7_a_c dc 0 ac 0
-vnb6_a nb6_a nb6_a_c dc 0 ac 0
-vnb5_a nb5_a nb5_a_c dc 0 ac 0
-vnb4_a nb4_a nb4_a_c dc 0 ac 0
-vnb3_a nb3_a nb3_a_c dc 0 ac 0
-vnb2_a nb2_a nb2_a_c dc 0 ac 0
-vnb1_a nb1_a nb1_a_c dc 0 ac 0
-vp0_a p0_a p0_a_c dc 0 ac 0
 xdac_a top_pa top_na
-+ pa8_a_c pb8_a pa7_a_c pb7_a pa6_a_c pb6_a pa5_a_c pb5_a pa4_a_c pb4_a pa3_a_c pb3_a pa2_a_c pb2_a pa1_a_c pb1_a p0_a_c
-+ na8_a nb8_a_c na7_a nb7_a_c na6_a nb6_a_c na5_a nb5_a_c na4_a nb4_a_c na3_a nb3_a_c na2_a nb2_a_c na1_a nb1_a_c n0_a
++ pa8_a pb8_a pa7_a pb7_a pa6_a pb6_a pa5_a pb5_a pa4_a pb4_a pa3_a pb3_a pa2_a pb2_a pa1_a pb1_a p0_a
++ na8_a nb8_a na7_a nb7_a na6_a nb6_a na5_a nb5_a na4_a nb4_a na3_a nb3_a na2_a nb2_a na1_a nb1_a n0_a
 + vssa cdac
 
 * channel B: switches, comparator, interface cells, drivers and array
@@ -127,27 +106,9 @@ xdrv_b i_pa8_b i_pb8_b i_pa7_b i_pb7_b i_pa6_b i_pb6_b i_pa5_b i_pb5_b i_pa4_b i
 + pa8_b pb8_b pa7_b pb7_b pa6_b pb6_b pa5_b pb5_b pa4_b pb4_b pa3_b pb3_b pa2_b pb2_b pa1_b pb1_b p0_b
 + na8_b nb8_b na7_b nb7_b na6_b nb6_b na5_b nb5_b na4_b nb4_b na3_b nb3_b na2_b nb2_b na1_b nb1_b n0_b
 + vref vssa dac_driver
-* zero-volt sources between the drivers and the array's moving halves, for the small-signal weights
-vpa8_b pa8_b pa8_b_c dc 0 ac 0
-vpa7_b pa7_b pa7_b_c dc 0 ac 0
-vpa6_b pa6_b pa6_b_c dc 0 ac 0
-vpa5_b pa5_b pa5_b_c dc 0 ac 0
-vpa4_b pa4_b pa4_b_c dc 0 ac 0
-vpa3_b pa3_b pa3_b_c dc 0 ac 0
-vpa2_b pa2_b pa2_b_c dc 0 ac 0
-vpa1_b pa1_b pa1_b_c dc 0 ac 0
-vnb8_b nb8_b nb8_b_c dc 0 ac 0
-vnb7_b nb7_b nb7_b_c dc 0 ac 0
-vnb6_b nb6_b nb6_b_c dc 0 ac 0
-vnb5_b nb5_b nb5_b_c dc 0 ac 0
-vnb4_b nb4_b nb4_b_c dc 0 ac 0
-vnb3_b nb3_b nb3_b_c dc 0 ac 0
-vnb2_b nb2_b nb2_b_c dc 0 ac 0
-vnb1_b nb1_b nb1_b_c dc 0 ac 0
-vp0_b p0_b p0_b_c dc 0 ac 0
 xdac_b top_pb top_nb
-+ pa8_b_c pb8_b pa7_b_c pb7_b pa6_b_c pb6_b pa5_b_c pb5_b pa4_b_c pb4_b pa3_b_c pb3_b pa2_b_c pb2_b pa1_b_c pb1_b p0_b_c
-+ na8_b nb8_b_c na7_b nb7_b_c na6_b nb6_b_c na5_b nb5_b_c na4_b nb4_b_c na3_b nb3_b_c na2_b nb2_b_c na1_b nb1_b_c n0_b
++ pa8_b pb8_b pa7_b pb7_b pa6_b pb6_b pa5_b pb5_b pa4_b pb4_b pa3_b pb3_b pa2_b pb2_b pa1_b pb1_b p0_b
++ na8_b nb8_b na7_b nb7_b na6_b nb6_b na5_b nb5_b na4_b nb4_b na3_b nb3_b na2_b nb2_b na1_b nb1_b n0_b
 + vssa cdac
 
 * values for the control block
@@ -237,64 +198,6 @@ echo "settle_all_ns = $&settle_all_ns"
 meas tran vref_low min v(vref) from=$&t8 to=$&tstop
 let vref_droop_mv = (reference - vref_low)*1e3
 echo "vref_droop_mv = $&vref_droop_mv"
-
-* Small-signal weights at rest. The comparator decides where the plates' difference crosses
-* zero, so a decision compares charges, and the array's weights are its capacitance ratios
-* with their mismatch. A large step from rest also moves the preamplifier's pair off balance,
-* whose capacitance then changes, so the steps above read the ratios only through that
-* nonlinearity. Each bit's halves are driven by 1 V of ac, the p side's a half up and the n
-* side's b half down, both channels at once; the weights are in units of the mean unit, and
-* small_reach is all split halves together. The tails stay on: with them off the operating
-* point did not converge.
-* The loop's vectors live in the const plot, which every ac plot sees, and each weight is
-* carried there through a variable before its ac plot is destroyed.
-setplot const
-let bit = 8
-while bit ge 0
-  foreach side a b
-    if bit gt 0
-      alter vpa{$&bit}_$side acmag = 1
-      alter vnb{$&bit}_$side acmag = 1
-      alter vnb{$&bit}_$side acphase = 180
-    else
-      alter vp0_$side acmag = 1
-    end
-  end
-  ac lin 1 1meg 1meg
-  let small = real(v(top_pa) - v(top_na))
-  set small_a = $&small
-  let small = real(v(top_pb) - v(top_nb))
-  set small_b = $&small
-  destroy
-  setplot const
-  let small_a_{$&bit} = $small_a
-  let small_b_{$&bit} = $small_b
-  foreach side a b
-    if bit gt 0
-      alter vpa{$&bit}_$side acmag = 0
-      alter vnb{$&bit}_$side acmag = 0
-    else
-      alter vp0_$side acmag = 0
-    end
-  end
-  let bit = bit - 1
-end
-foreach side a b
-  let total = 0
-  let bit = 8
-  while bit ge 1
-    let total = total + small_{$side}_{$&bit}
-    let bit = bit - 1
-  end
-  let small_reach = abs(total)*reference
-  echo "small_reach_{$side}_v = $&small_reach"
-  let bit = 8
-  while bit ge 0
-    let ratio = small_{$side}_{$&bit}/total*510
-    echo "cap_weight_{$side}_{$&bit} = $&ratio"
-    let bit = bit - 1
-  end
-end
 
 rusage all
 .endc

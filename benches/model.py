@@ -1,8 +1,8 @@
 """model bench: the block benches at this corner and mismatch draw, then the real-number model.
 
-The block runs give each channel's terms (ramp: the held value against the input, delay against
-level, input-charge term, track bandwidth and feedthrough; dac: the bits' capacitance ratios
-and the plates' voltage against charge; comparators: offset and the .noise estimates). The offset search runs on the model once at 1.2 V and 27 C,
+The block runs give each channel's terms (ramp: the held value against the input and the
+conversion gain, delay against level, input-charge term, track bandwidth and feedthrough; dac:
+the plates' voltage against charge; comparators: offset and the .noise estimates). The offset search runs on the model once at 1.2 V and 27 C,
 with that draw's comparators there, averaging 64 conversions a point, and its codes stay on the
 pins for the corner's own supply and temperature. Gain is not trimmed. The tone is coherent at
 -1 dBFS of the full scale that the ramp bench measures here.
@@ -86,10 +86,9 @@ def held_polynomial(held, linear, cubic):
 
 def channel_terms(name, channel, shape, linear, dac, comparators, bandwidth_mhz):
     """One channel's parameters from its block runs, named as in model/channel.sv."""
-    # The capacitance ratios, not the large steps from rest: see the dac bench.
-    weights = [dac[f"cap_weight_{name}_{bit}"] for bit in range(9)]
-    if not sum(weights[1:]) > 0:
-        raise ModelError(f"channel {name}: the dac bench gave no bit weights")
+    # Binary capacitance ratios: the large steps from rest read the ratios only through the
+    # plate map, and no run gave each bit's own mismatch (doc/failures.md).
+    weights = [2.0 ** bit for bit in range(9)]
     offset = comparators[f"offset_{name}_mv"] * 1e-3
     terms = {f"held_{power}_v": value for power, value in enumerate(shape)}
     terms |= {

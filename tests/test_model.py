@@ -27,7 +27,6 @@ def dac_figures(name="a"):
     full = plates(511.0)
     figures = {f"fullscale_{name}_v": full}
     figures |= {f"weight_{name}_{bit}": plates(2.0 ** bit) / (full / 511) for bit in range(9)}
-    figures |= {f"cap_weight_{name}_{bit}": 2.0 ** bit for bit in range(9)}
     return figures
 
 

@@ -68,14 +68,14 @@ SNDR comes from a real-number SystemVerilog model of both channels (`model/`) ar
 | held value (charge injection, gain, pedestal, switch nonlinearity) | held = h0 + h1 v + h3 v^3, fitted with a step s x sign(v) to the charge that the settled reads at six levels hold, found through the plate map; the step is the input-charge term below, and an even part is left out because the plate map is measured on one polarity | ramp: late_a0 ... late_b11; dac: the plate map |
 | plate map | V = c1 Q + c3 Q^3, the plates' voltage after a charge of Q unit capacitors, tail on; the model works in volts of c1 | dac: weight_a_0 ... weight_a_8 and fullscale_a_v (steps from rest), the same for b |
 | kT/C | Gaussian, sigma from .noise (an estimate) | comparators: ktc_uv |
-| DAC | plates = held + the moved bits' weights, each c1 x its capacitance in units from a small-signal run | dac: cap_weight_a_0 ... cap_weight_b_8 |
+| DAC | plates = held + the moved bits' weights, c1 x 2^k; each bit's own mismatch is not in the model (see below) | dac: the plate map's slope c1 |
 | feedthrough | plates += share x (input at the strobe - input at the sampling instant) | ramp: feedthrough_ppm |
 | comparator | decides on plates - threshold + noise; threshold = held(offset) | comparators: offset_a_mv, offset_b_mv, noise_a_uv, noise_b_uv (noise an estimate from .noise) |
 | preamplifier input charge (review finding R5) | plates += charge x tanh(plates/0.1 V) | ramp: charge_a_mv, charge_b_mv |
 
-A decision compares charges: the comparator flips where the plates' difference crosses zero, whatever the preamplifier's input capacitance does on the way. The plates' voltage, though, is not linear in their charge once the preamplifier's tail is on, because the pair's input capacitance falls as the residue drives it off balance (a step of C8 from rest reads 254.2 units and the bits below it 250.4). So the model works in charge, expressed in volts of the map's small-signal slope: the ramp bench's settled reads go back through the plate map, and the DAC's weights are its capacitance ratios. At tt_1v20_27c the charge slope found this way is 667.3 units per volt, where the transistor levels give 667.35 codes per volt (levels, CI run of bc6afae).
+A decision compares charges: the comparator flips where the plates' difference crosses zero, whatever the preamplifier's input capacitance does on the way. The plates' voltage, though, is not linear in their charge once the preamplifier's tail is on, because the pair's input capacitance falls as the residue drives it off balance (a step of C8 from rest reads 254.2 units and the bits below it 250.4). So the model works in charge, expressed in volts of the map's small-signal slope: the ramp bench's settled reads go back through the plate map, and the DAC's weights are binary in charge. Both channels take the mean of their two plate maps, and their gains are set apart by the ratio of conversion gains that the ramp bench measures (sampling over the whole array's reach), so the channels' gain mismatch is the ramp bench's. At tt_1v20_27c the charge slope found this way is 667.3 units per volt, where the transistor levels give 667.35 codes per volt (levels, CI run of bc6afae).
 
-The model bench runs the ramp, dac and comparators benches, writes the parameters, searches the offset on the model at 1.2 V and 27 C with that draw's comparators there (64 conversions a search point, because the model carries noise), keeps the codes for the corner's own supply and temperature, and converts a coherent tone of 1213 cycles in 4096 words (5.923 MHz) at -1 dBFS. The preamplifier's input range in the charge term (0.1 V) is an assumption, not a block run; with the pair's charge following the residue, the term moves no decision's sign, as the tail that stays off during track intends.
+The model bench runs the ramp, dac and comparators benches, writes the parameters, searches the offset on the model at 1.2 V and 27 C with that draw's comparators there (64 conversions a search point, because the model carries noise), keeps the codes for the corner's own supply and temperature, and converts a coherent tone of 1213 cycles in 4096 words (5.923 MHz) at -1 dBFS. The model leaves out each bit's own capacitor mismatch, the DAC's differential nonlinearity (the design review's estimate is 0.2 LSB sigma at mid-scale). A small-signal run of the array gives the ratios exactly, but its operating point did not converge in 15 minutes in a mismatch sample, and small transient steps read them only to 0.1 to 1%. The preamplifier's input range in the charge term (0.1 V) is an assumption, not a block run; with the pair's charge following the residue, the term moves no decision's sign, as the tail that stays off during track intends.
 
 SPECTRUM
 

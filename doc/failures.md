@@ -383,9 +383,9 @@ the preamplifier's pair off balance, and the pair's input capacitance changes wi
 C8's step from rest reads 254.2 units where the bits below add up to 250.4, a missing-code
 gap of about 4 LSB at mid-scale that the transistor levels do not show. The comparator
 decides where the plates' difference crosses zero, so a decision compares charges and the
-array's weights are its capacitance ratios. Fix: the dac bench drives each bit's halves with
-1 V of ac at rest and prints the ratios with the draw's mismatch (`cap_weight_a_8` ...), and
-the model scales them to the ramp bench's reach. The same record then gave 58.6 dB.
+array's weights are its capacitance ratios. Fix: the capacitance ratios, which an ac run of
+each bit at rest gave as exactly binary at the corners (see below for mismatch samples),
+scaled to the ramp bench's reach. The same record then gave 58.6 dB.
 
 **Model gain and the planted boot-capacitor fault.** With the weights fixed, the model
 scaled them to the ramp bench's reach (every split half moving) and held gain times input
@@ -430,6 +430,13 @@ differential error on the plates (0.9 mV after 3.7 ns, 1.5 uV after 12 ns). Fix:
 six counts with the converter's 12 ns track, B three counts behind A. The disturbance
 itself is listed in `signoff/pending`.
 
-**Small-signal weights with the tails off.** The dac bench's ac run with the preamplifiers'
-tails off, the state in which the input is sampled, found no operating point in 10 minutes.
-The weights are taken with the tails on; as capacitance ratios they do not depend on it.
+**Small-signal weights in a mismatch sample.** The dac bench's ac run of each bit, which
+gave the capacitance ratios exactly at the corners, found no operating point within the
+model bench's 15-minute limit in the first CI run's mismatch samples (tt samples 1 to 3),
+so that CI run was stopped. `.nodeset` on the plates and the SR latches' outputs did not
+help, nor did the tails off. Small transient steps of each bit's halves (1 mV on the plates)
+read the ratios 0.1 to 1.4% off binary at the nominal corner, and 0.1 to 0.3% with reltol
+1e-6, which then stopped on a time step too small. Each of these errors is larger than a big
+bit's own mismatch (0.08% for C7). Not fixed: the model takes binary ratios, and the DAC's
+differential nonlinearity from unit mismatch is left out of it and listed in
+`signoff/pending`.
