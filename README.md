@@ -13,7 +13,33 @@ Yucta is a two-channel time-interleaved 10-bit SAR ADC on IHP SG13G2 for the vid
 
 ## Results
 
-RESULTS
+All figures come from the sign-off run that CI made of commit 8343cb7 on a clean clone on 2026-12-20, except where a row says otherwise. The sampling front end (four switches, phase generator and the routes between them) is drawn and simulated extracted (wire capacitance) in every bench. Every other analog block is schematic, as transistors, and the sequencer runs in Verilator inside ngspice. The SNDR is the real-number model's, on block runs at the same corner and mismatch draw.
+
+| figure | value | limit | source | run |
+|---|---|---|---|---|
+| model SNDR, -1 dBFS at 5.92 MHz, worst corner, four mismatch samples | 49.98 dB (not met) | 53 dB (stretch 57 dB) | model | model, ss_1v08_m40c, sample 2 (samples 1, 3, 4: 51.27, 50.07, 50.39) |
+| model SNDR at tt and ff, mismatch samples | 56.88 to 58.12 dB (tt), 56.59 to 57.70 dB (ff) | 53 dB | model | model; tt sample 4 gave no value (open items) |
+| model SNDR, tt without mismatch | 58.56 dB | 53 dB | model | model_typical, tt_1v20_27c |
+| spurs at fs/2 and fs/2 - fin, worst | -62.1 dBc and -53.5 dBc | | model | model, tt sample 2 and ss sample 3 |
+| offset left after the model's search and trim | 0.03 to 0.49 LSB | | model | model, all samples |
+| model against transistor codes, 16 levels | 2 LSB | 2 LSB | model and schematic | levels, tt_1v20_27c |
+| word error against the fitted lines, tt / worst corner | 0.57 / 1.76 LSB | 2 / 3 LSB | extracted front end | convert, tt_1v20_27c / ss_1v08_m40c |
+| stream errors | 0 | 0 | extracted front end | convert, all three corners |
+| power, analog supply and reference, 20 MS/s | 0.297 mW | 1.0 mW | extracted front end | convert, tt_1v20_27c |
+| code error against the line of 16 levels, tt / worst corner | 0.44 / 1.65 LSB | 2 / 3 LSB | extracted front end | levels, tt_1v20_27c / ss_1v08_m40c |
+| inter-channel skew, nominal / 8 mismatch samples | 1.16 / 8.05 ps | 15 ps (stretch 5 ps) | extracted front end | ramp, ss_1v08_m40c / tt sample 7 |
+| sampling-delay spread of a channel (the project's row) | 8.66 ps | 20 ps | extracted front end | ramp, ss_1v08_m40c |
+| gain mismatch, nominal / 8 mismatch samples | 0.019 / 0.023% | 0.2% | extracted front end | ramp, tt_1v20_27c / tt sample 3 |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| in the switches at vdd = 1.32 V | 1.421 V (not met) | 1.32 V | extracted front end | ramp, ss_1v08_m40c at 1.32 V |
+| inter-channel offset after search and trim, nominal / 4 samples | 0.13 / 0.80 LSB | 1 LSB | extracted front end | trim, ss_1v08_m40c / tt sample 2 at 1.08 V, -40 C |
+| sequencer testbench: failures, words checked | 0, 2,400 | 0, at least 1,000 | model (Verilator) | sequencer |
+| unknown output bits after reset | 0 | 0 | RTL (Icarus) | sequencer |
+| sequencer flow: violations, setup slack, hold slack | 0, -0.543 ns (not met), +0.053 ns | 0, 0, 0 | routed layout | flow (slow and fast Liberty, 5% derate) |
+| skew of the front end alone | 0.54 ps | 15 ps | extracted layout | frontend, ss_1v08_m40c |
+| front end's DRC, LVS, area | 0 errors, match, 20,586 um2 | | extracted layout | signoff/frontend.toml |
+| planted faults | all four caught | | | phase path 95.0 ps skew, route (front end), boot capacitor 34.76 dB, offset sign 2,100 failures |
+
+The front end's configuration ends SIGNOFF PASS. The converter's ends SIGNOFF OPEN: every row that ran is met except switch_stress, sndr and flow_setup_slack, which stand in `signoff/pending` with their reasons, and the four planted faults are caught. The model's SNDR misses at the slow corner, where its switches' third order and the channels' gain difference cost about 7 dB against typical. The datasheet, `doc/datasheet.md`, gives every figure with its source, the area and the plots.
 
 ## Running it
 
@@ -31,7 +57,22 @@ Longer runs are make targets outside CI, each recorded under `doc/` with the com
 
 ## Simulation time
 
-TIMES
+The final CI run, `bash .ci/run` on a clean clone with an empty HOME and 8 cores, took 60.4 minutes of wall time and 395 core-minutes of user time (commit 8343cb7, 2026-12-20), against a budget of 60 minutes and 420 core-minutes, so the wall time is 0.4 minutes over. At most 8 ngspice processes ran at once (counted every 20 s). The longest single ngspice run is convert at ss, under 9 minutes. `.ci/run` ends with `benches/cpu_report.py`, which sums the CPU time of each bench's runs:
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| frontend (extracted) | 3 | 6.7 |
+| convert | 3 | 24.0 |
+| levels (16 levels a corner, and the model's block runs at tt) | 3 commands | 135.2 |
+| ramp | 14 | 50.5 |
+| trim | 7 commands, 17 sessions | 63.7 |
+| model (ramp, dac and comparators benches, then the model) | 11 commands | 69.4 |
+| model_typical | 1 | 5.3 |
+| flow | 1 | 5.7 |
+| sequencer | 1 | 0.2 |
+| total of the rows (the faults' runs count in the user time only) | | 360.9 |
+
+The whole converter simulates at about 0.9 s per simulated ns on one core with a 1 ns largest step. The model's block runs take 5 to 7 minutes a draw, most of it the ramp bench, and the model itself under a second.
 
 ## Repository
 

@@ -27,9 +27,11 @@ Full scale is what the DAC can reach. With top-plate sampling every DAC step is 
 
 | figure | value | source and run |
 |---|---|---|
-| full scale at the input, differential | FULLSCALE | ramp bench, extracted front end, CI run RUN |
+| full scale at the input, differential | +-0.763 V (tt, ff) to +-0.770 V (ss) | ramp bench, extracted front end, CI run of 8343cb7 |
 | LSB at the input | about 1.49 mV | 2 x full scale / 1024 |
-| top-plate parasitic, share of C_total | CPSHARE | ramp bench, extracted front end, CI run RUN |
+| top-plate parasitic, share of C_total | 5.9% (ss) to 8.3% (ff), against a 4.5% budget | ramp bench, extracted front end, CI run of 8343cb7 |
+| track bandwidth of a channel | 1.36 GHz (ss) to 2.04 GHz (ff) | ramp bench, extracted front end, CI run of 8343cb7 |
+| input reaching the held plates through the off switches | 1.38e-3 to 1.51e-3 | ramp bench, extracted front end, CI run of 8343cb7 |
 
 ## Timing
 
@@ -55,7 +57,40 @@ The routed sequencer does not meet the first two at the flow's slow corner (1.08
 
 ## Performance
 
-FIGURES
+Every figure below comes from the CI run of commit 8343cb7 on a clean clone (2026-12-20) unless the run column says otherwise. "Extracted front end" means the sampling front end is the extracted layout and the other blocks are schematic, as transistors.
+
+| figure | value | limit | source | run |
+|---|---|---|---|---|
+| SNDR, -1 dBFS at 5.92 MHz, offset trimmed, gain untrimmed, four mismatch samples | ss: 49.98, 51.27, 50.07, 50.39 dB (not met) | 53 dB | model | model, ss_1v08_m40c |
+| the same | tt: 58.12, 56.88, 57.85 dB, sample 4 no value | 53 dB (stretch 57 dB) | model | model, tt_1v20_27c |
+| the same | ff: 57.00, 57.39, 56.59, 57.70 dB | 53 dB (stretch 57 dB) | model | model, ff_1v32_105c |
+| the same, without mismatch | 58.56 dB | 53 dB | model | model_typical, tt_1v20_27c |
+| spur at fs/2 (offset), worst | -62.1 dBc | | model | model, tt sample 2 |
+| spur at fs/2 - fin (gain and skew), worst | -53.5 dBc | | model | model, ss sample 3 |
+| offset left after the model's trim | 0.03 to 0.49 LSB | | model | model |
+| comparator noise, input-referred, estimate from .noise | 0.12 (ss) to 0.18 LSB (ff) rms | | .noise of the preamplifier, schematic | comparators bench inside model |
+| kT/C noise, estimate from .noise | 0.048 (ss) to 0.068 LSB (ff) rms | | .noise, schematic | comparators bench inside model |
+| model against transistor codes, 16 levels | 2 LSB | 2 LSB | model and extracted front end | levels, tt_1v20_27c |
+| word error against the fitted lines | 0.57 LSB (tt), 1.76 LSB (ss), 0.57 LSB (ff) | 2 LSB tt, 3 LSB | extracted front end | convert |
+| stream errors | 0 | 0 | extracted front end | convert |
+| power, analog supply and reference | 0.297 mW | 1.0 mW | extracted front end | convert, tt_1v20_27c |
+| code error against the line of 16 levels | 0.44 LSB (tt), 1.65 LSB (ss), 0.36 LSB (ff) | 2 LSB tt, 3 LSB | extracted front end | levels |
+| inter-channel skew | 0.16 (tt), 1.16 (ss), 0.38 ps (ff); 0.95 to 8.05 ps in 8 samples | 15 ps (stretch 5 ps) | extracted front end | ramp |
+| skew over 30 samples | sigma 2.87 ps, worst 9.99 ps | 15 ps | extracted front end | `make sweep-ramp`, commit a42a5ed (`doc/sweeps/ramp.md`) |
+| sampling-delay spread of a channel | 6.91 to 8.66 ps | 20 ps (the project's row) | extracted front end | ramp |
+| gain mismatch | 0.016 to 0.019%; up to 0.023% in 8 samples | 0.2% | extracted front end | ramp |
+| gain mismatch in the model's ramp runs at ss | 0.10 to 0.28% in 4 samples (not met) | 0.2% | extracted front end | ramp inside model, ss_1v08_m40c |
+| device stress in the switches at vdd = 1.32 V | 1.367 to 1.421 V (not met) | 1.32 V | extracted front end | ramp at 1.32 V |
+| forward junction bias in the switches | up to 0.228 V (not met) | reverse-biased | extracted front end | ramp |
+| inter-channel offset after search and trim | 0 (tt), 0.13 (ss), 0 LSB (ff); 0.27 to 0.80 LSB in 4 samples | 1 LSB | extracted front end | trim |
+| sequencer testbench: failures, words checked | 0, 2,400 | 0, 1,000 | model and RTL (Verilator) | sequencer |
+| output bits unknown after reset | 0 | 0 | RTL (Icarus) | sequencer |
+| sequencer flow: violations | 0 (and 15 chip density items, apart) | 0 | routed layout | flow |
+| sequencer flow: setup slack, slow / fast | -0.543 (not met) / +0.063 ns | 0 | routed layout | flow |
+| sequencer flow: hold slack | +0.053 ns | 0 | routed layout | flow |
+| skew of the front end alone | 0.19 (tt), 0.54 (ss), 0.09 ps (ff) | 15 ps | extracted layout | frontend (`signoff/frontend.toml`) |
+
+The limits are the specification's, and the delay spread is the project's own row. A "not met" row is listed in `signoff/pending` with its reason.
 
 ## Dynamic range
 
@@ -77,13 +112,23 @@ A decision compares charges: the comparator flips where the plates' difference c
 
 The model bench runs the ramp, dac and comparators benches, writes the parameters, searches the offset on the model at 1.2 V and 27 C with that draw's comparators there (64 conversions a search point, because the model carries noise), keeps the codes for the corner's own supply and temperature, and converts a coherent tone of 1213 cycles in 4096 words (5.923 MHz) at -1 dBFS. The model leaves out each bit's own capacitor mismatch, the DAC's differential nonlinearity (the design review's estimate is 0.2 LSB sigma at mid-scale). A small-signal run of the array gives the ratios exactly, but its operating point did not converge in 15 minutes in a mismatch sample, and small transient steps read them only to 0.1 to 1%. The preamplifier's input range in the charge term (0.1 V) is an assumption, not a block run; with the pair's charge following the residue, the term moves no decision's sign, as the tail that stays off during track intends.
 
-SPECTRUM
+![The model's spectrum at the worst corner and sample](model_spectrum.png)
+
+The model's spectrum of the worst run in CI (ss_1v08_m40c, sample 2, 49.98 dB), made by `python3 benches/plots.py worst build/signoff/yucta doc/model_spectrum.png` from that run. The third harmonic and the fs/2 - fin spur are what the slow corner adds to the noise floor.
 
 ## Linearity and matching
 
-LEVELSPLOT
+![Code error of the 16 levels at each corner](levels.png)
 
-MATCHPLOT
+Each channel's code minus its fitted line at the 16 levels, at the three corners (levels bench, extracted front end, CI run of 8343cb7; `make plots RUNS=...`). The largest is channel A's first level at ss.
+
+![Skew and gain mismatch over 30 mismatch samples](ramp_sweep.png)
+
+Skew and gain mismatch over the 30-sample sweep of the ramp bench at tt (`make sweep-ramp` on commit a42a5ed, extracted front end, `doc/sweeps/ramp.md`; sample 15 did not run). The grey lines are the limits.
+
+![The sampling front end's layout](frontend_layout.png)
+
+The drawn sampling front end, channel A on one side of the phase generator and channel B its mirror image (`make layout-picture`).
 
 ## Area
 
@@ -139,3 +184,13 @@ The ramp bench samples every four cycles on each channel, channel A on edges 4, 
 The trim bench follows the tester. It searches once at 1.2 V and 27 C on the corner's process and mismatch sample, and where the corner's supply or temperature differ, a confirming session with the codes on the offset pins repeats the search there. In each mismatch sample the trimmed offset is also found at 1.08 V, -40 C and at 1.32 V, 105 C, and offset_lsb is the worst of the sessions. A command bench (levels, trim, model) runs its ngspice processes one after another, and adds up to two beside them only where at least two cores hold no ngspice process and one of its own runs has ended (`benches/whole.py`).
 
 The sequencer's testbench (`tb/sequencer_tb.sv`) queues, at each sampling edge, the word that the model's held value, its threshold and bit weights, the offset code and saturation give, and checks every valid word against it, the channel order, the 12-cycle grid and that no channel's word is valid before that channel has sampled since reset. Its channel terms are set by hand, two channels that differ in gain, threshold and weights, without noise, so that the reference is exact. The input is slightly over full scale and the offset codes include -32 and 31, so words saturate both ways.
+
+## Open items
+
+These stand in `signoff/pending`, which CI prints, each with its reason.
+
+- The model's SNDR misses 53 dB at the slow corner in all four mismatch samples (49.98 to 51.27 dB). The switches' third order (HD3 of -51 to -54 dBc) and the channels' gain difference there (0.10 to 0.28% in the ramp bench) set it. The model's third order at ss is larger than channel B's transistor levels show, so the figure may be pessimistic, but the gain difference is measured on transistors.
+- The switches' device stress at 1.32 V (1.421 V) and a forward junction bias of up to 0.23 V.
+- The routed sequencer's outputs leave about 1 ns after the clock edge at the slow Liberty corner, against the 0.5 ns budget (setup slack -0.543 ns). A strobe formed from the clock in the analog domain, as the sampling edge is, would leave the sequencer half a cycle.
+- The model leaves out each bit's own capacitor mismatch, and one model run at tt (sample 4) gave no value because its comparators bench found no operating point.
+- About 1.4e-3 of the input reaches the held plates through the off switches; the model carries it, and the cancelling dummy switches are not built.

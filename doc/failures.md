@@ -440,3 +440,20 @@ read the ratios 0.1 to 1.4% off binary at the nominal corner, and 0.1 to 0.3% wi
 bit's own mismatch (0.08% for C7). Not fixed: the model takes binary ratios, and the DAC's
 differential nonlinearity from unit mismatch is left out of it and listed in
 `signoff/pending`.
+
+**Comparators bench in one mismatch draw.** In the CI run of 8343cb7 the comparators bench
+found no operating point in mismatch sample 4 at tt_1v20_27c ("Transient op failed, timestep
+too small"), so that model run gave no SNDR; the other 11 draws and the nominal corners
+converged. Cause not found; its small-signal copies and its transient start from the same
+failed point. Not fixed, listed in `signoff/pending`.
+
+## CI budget with the model
+
+The final CI run (commit 8343cb7) took 60.4 minutes and 395 core-minutes on 8 cores,
+against 60 minutes and 420 core-minutes. Per bench: levels 135.2, trim 63.7, model 69.4 (11
+runs), ramp 50.5, convert 24.0, frontend 6.7, flow 5.7, model_typical 5.3, sequencer 0.2 CPU
+minutes. The model's 12 runs start after convert, levels, ramp and trim in signoff's pool,
+so they run last and set the end. Two steps kept it near the budget: the levels bench runs
+the model's block runs at tt only, where model_agreement is judged, and the dac bench
+dropped its per-bit ac runs. The first CI run of this change (a5c893f) was stopped after 40
+minutes because those ac runs hung in the mismatch samples (see the block benches above).
