@@ -102,6 +102,13 @@ def page(args, values):
         numbers = [found["offset_mv"] for found in ran]
         lines += ["", f"In LSB of {LSB_MV:.2f} mV at the input, sigma is {statistics.stdev(numbers) / LSB_MV:.2f} LSB"
                       f" and the worst sample {max(numbers, key=abs) / LSB_MV:+.2f} LSB."]
+    if args.bench == "model" and ran:
+        lowest = min((found["sndr_db"], sample) for sample, found in values.items() if found is not None)
+        lines += ["", f"The worst column reads furthest from zero. For SNDR the worst is the lowest, {lowest[0]:.2f} dB in"
+                      f" sample {lowest[1]}, and {sum(found['sndr_db'] < 53 for found in ran)} of {len(ran)} samples"
+                      " that ran are below 53 dB. The highest spurs are"
+                      f" {max(found['spur_nyquist_dbc'] for found in ran):.1f} dBc at fs/2 and"
+                      f" {max(found['spur_image_dbc'] for found in ran):.1f} dBc at fs/2 - fin."]
     if failed:
         lines += ["", "A failed sample did not run or printed no figure, and is left out of the summary."]
     names = [name for name, _ in figures]

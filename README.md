@@ -20,6 +20,7 @@ All figures come from the sign-off run that CI made of commit 8343cb7 on a clean
 | model SNDR, -1 dBFS at 5.92 MHz, worst corner, four mismatch samples | 49.98 dB (not met) | 53 dB (stretch 57 dB) | model | model, ss_1v08_m40c, sample 2 (samples 1, 3, 4: 51.27, 50.07, 50.39) |
 | model SNDR at tt and ff, mismatch samples | 56.88 to 58.12 dB (tt), 56.59 to 57.70 dB (ff) | 53 dB | model | model; tt sample 4 gave no value (open items) |
 | model SNDR, tt without mismatch | 58.56 dB | 53 dB | model | model_typical, tt_1v20_27c |
+| model SNDR over 30 mismatch samples at ss | mean 51.63 dB, sigma 1.07 dB, 22 of 24 below 53 dB | 53 dB | model | `make sweep-model` on 8343cb7, `doc/sweeps/model.md` (6 samples gave no value) |
 | spurs at fs/2 and fs/2 - fin, worst | -62.1 dBc and -53.5 dBc | | model | model, tt sample 2 and ss sample 3 |
 | offset left after the model's search and trim | 0.03 to 0.49 LSB | | model | model, all samples |
 | model against transistor codes, 16 levels | 2 LSB | 2 LSB | model and schematic | levels, tt_1v20_27c |

@@ -65,6 +65,7 @@ Every figure below comes from the CI run of commit 8343cb7 on a clean clone (202
 | the same | tt: 58.12, 56.88, 57.85 dB, sample 4 no value | 53 dB (stretch 57 dB) | model | model, tt_1v20_27c |
 | the same | ff: 57.00, 57.39, 56.59, 57.70 dB | 53 dB (stretch 57 dB) | model | model, ff_1v32_105c |
 | the same, without mismatch | 58.56 dB | 53 dB | model | model_typical, tt_1v20_27c |
+| the same over 30 samples at ss | 24 ran: mean 51.63 dB, sigma 1.07 dB, lowest 49.98 dB; 22 below 53 dB | 53 dB | model | `make sweep-model` on 8343cb7 (`doc/sweeps/model.md`); 6 samples gave no value |
 | spur at fs/2 (offset), worst | -62.1 dBc | | model | model, tt sample 2 |
 | spur at fs/2 - fin (gain and skew), worst | -53.5 dBc | | model | model, ss sample 3 |
 | offset left after the model's trim | 0.03 to 0.49 LSB | | model | model |
@@ -114,7 +115,7 @@ The model bench runs the ramp, dac and comparators benches, writes the parameter
 
 ![The model's spectrum at the worst corner and sample](model_spectrum.png)
 
-The model's spectrum of the worst run in CI (ss_1v08_m40c, sample 2, 49.98 dB), made by `python3 benches/plots.py worst build/signoff/yucta doc/model_spectrum.png` from that run. The third harmonic and the fs/2 - fin spur are what the slow corner adds to the noise floor.
+The model's spectrum of the worst run in CI (ss_1v08_m40c, sample 2, 49.98 dB), which is also the lowest of the 30-sample sweep at ss, made by `python3 benches/plots.py worst build/signoff/yucta doc/model_spectrum.png` from that run. The third harmonic and the fs/2 - fin spur are what the slow corner adds to the noise floor.
 
 ## Linearity and matching
 

@@ -444,8 +444,9 @@ differential nonlinearity from unit mismatch is left out of it and listed in
 **Comparators bench in one mismatch draw.** In the CI run of 8343cb7 the comparators bench
 found no operating point in mismatch sample 4 at tt_1v20_27c ("Transient op failed, timestep
 too small"), so that model run gave no SNDR; the other 11 draws and the nominal corners
-converged. Cause not found; its small-signal copies and its transient start from the same
-failed point. Not fixed, listed in `signoff/pending`.
+converged. The 30-sample sweep at ss (`make sweep-model`) lost 6 draws the same way, each in
+the run at the search's 1.2 V and 27 C. Cause not found; its small-signal copies and its
+transient start from the same failed point. Not fixed, listed in `signoff/pending`.
 
 ## CI budget with the model
 
