@@ -22,7 +22,7 @@ from benches import blocks, whole  # noqa: E402
 from measure import search, sndr  # noqa: E402
 
 MODEL = whole.ROOT / "build" / "model" / "yucta_model"
-SEARCH_VDD, SEARCH_TEMP = 1.2, 27
+SEARCH_VDD, SEARCH_TEMP = search.SEARCH_VDD, search.SEARCH_TEMP
 AVERAGED = 64                 # conversions a search point
 CYCLES, WORDS = 1213, 4096    # tone cycles in the record
 WORD_RATE = 20e6
@@ -162,10 +162,6 @@ def search_offsets(params, folder, lsb, codes=(0, 0), expected=(None, None)):
     return finders
 
 
-def lsb_nominal(vref):
-    return 2 * vref * 511 / 512 / 1024 / 1.045
-
-
 def block_jobs(search_too):
     """The block runs that parameterise the model: (bench, conditions), the ramp first."""
     jobs = [("ramp", None), ("dac", None), ("comparators", None)]
@@ -200,7 +196,7 @@ def main():
     parameters(search_params, ramp_run, dac, comparators_search)
 
     # offset search and trim
-    lsb = lsb_nominal(vref)
+    lsb = search.nominal_lsb(vref)
     found = search_offsets(search_params, top / "search", lsb)
     code_a, code_b = search.trim_codes(found[0].offset_lsb, found[1].offset_lsb)
     print(f"search at {SEARCH_VDD} V, {SEARCH_TEMP} C: offset A {found[0].offset_lsb:+.3f} LSB, "

@@ -25,7 +25,7 @@ from measure import search  # noqa: E402
 CLOCK = 1 / 240e6
 READ_AFTER = 1e-9            # after the edge that marks a word valid
 MAX_CONVERSIONS = 12         # per channel and session
-TEST_VDD, TEST_TEMP = 1.2, 27
+TEST_VDD, TEST_TEMP = search.SEARCH_VDD, search.SEARCH_TEMP
 
 # a mismatch sample's trim is checked at both ends of the operating range
 SAMPLE_CONDITIONS = ((1.08, -40), (1.32, 105))
@@ -170,7 +170,7 @@ def main():
     top = Path(os.environ["SIGNOFF_DIR"])
     vdd, temp, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VREF"])
     sample = bool(os.environ.get("SIGNOFF_SEED"))
-    lsb = 2 * vref * 511 / 512 / 1024 / 1.045        # nominal, with Cp at 4.5% of C_total
+    lsb = search.nominal_lsb(vref)
 
     # search
     found_a, found_b = search_both(top / "search", lsb, TEST_VDD, body(0, 0, TEST_VDD, TEST_TEMP))

@@ -18,6 +18,14 @@ import math
 TARGET = 511.5
 CODE_MIN, CODE_MAX = -32, 31
 
+# the tester searches once, at these conditions
+SEARCH_VDD, SEARCH_TEMP = 1.2, 27
+
+
+def nominal_lsb(vref):
+    """The search's LSB at the input, V: full scale with Cp at 4.5% of C_total."""
+    return 2 * vref * 511 / 512 / 1024 / 1.045
+
 
 class SearchError(RuntimeError):
     """The search could not place the step."""

@@ -53,7 +53,7 @@ The track phase of each channel ends on the master clock's rising edge through a
 | decision to the registers (input buffer, logic, setup) | 0.4 ns |
 | comparator, strobe to decision, of the 2.08 ns half cycle | 1.18 ns less the kit cells' delay |
 
-The routed sequencer does not meet the first two at the flow's slow corner (1.08 V, 125 C): its outputs leave 0.95 to 1.04 ns after the clock edge, and the figures below give the slack. See Open items.
+The routed sequencer does not meet the first two at the flow's slow corner (1.08 V, 125 C): its outputs leave 0.95 to 1.04 ns after the clock edge (flow bench, `signoff sim` while designing, routed layout), and the figures below give the slack. See Open items.
 
 ## Performance
 
@@ -109,7 +109,7 @@ SNDR comes from a real-number SystemVerilog model of both channels (`model/`) ar
 | comparator | decides on plates - threshold + noise; threshold = held(offset) | comparators: offset_a_mv, offset_b_mv, noise_a_uv, noise_b_uv (noise an estimate from .noise) |
 | preamplifier input charge (review finding R5) | plates += charge x tanh(plates/0.1 V) | ramp: charge_a_mv, charge_b_mv |
 
-A decision compares charges: the comparator flips where the plates' difference crosses zero, whatever the preamplifier's input capacitance does on the way. The plates' voltage, though, is not linear in their charge once the preamplifier's tail is on, because the pair's input capacitance falls as the residue drives it off balance (a step of C8 from rest reads 254.2 units and the bits below it 250.4). So the model works in charge, expressed in volts of the map's small-signal slope: the ramp bench's settled reads go back through the plate map, and the DAC's weights are binary in charge. Both channels take the mean of their two plate maps, and their gains are set apart by the ratio of conversion gains that the ramp bench measures (sampling over the whole array's reach), so the channels' gain mismatch is the ramp bench's. At tt_1v20_27c the charge slope found this way is 667.3 units per volt, where the transistor levels give 667.35 codes per volt (levels, CI run of bc6afae).
+A decision compares charges: the comparator flips where the plates' difference crosses zero, whatever the preamplifier's input capacitance does on the way. The plates' voltage, though, is not linear in their charge once the preamplifier's tail is on, because the pair's input capacitance falls as the residue drives it off balance (a step of C8 from rest reads 254.2 units and the bits below it 250.4; dac bench at tt_1v20_27c, schematic with the front end extracted, `signoff sim` while designing). So the model works in charge, expressed in volts of the map's small-signal slope: the ramp bench's settled reads go back through the plate map, and the DAC's weights are binary in charge. Both channels take the mean of their two plate maps, and their gains are set apart by the ratio of conversion gains that the ramp bench measures (sampling over the whole array's reach), so the channels' gain mismatch is the ramp bench's. At tt_1v20_27c the charge slope found this way is 667.3 units per volt (model bench's block runs, `signoff sim` while designing, front end extracted), where the transistor levels give 667.35 codes per volt (levels, CI run of bc6afae, extracted front end).
 
 The model bench runs the ramp, dac and comparators benches, writes the parameters, searches the offset on the model at 1.2 V and 27 C with that draw's comparators there (64 conversions a search point, because the model carries noise), keeps the codes for the corner's own supply and temperature, and converts a coherent tone of 1213 cycles in 4096 words (5.923 MHz) at -1 dBFS. The model leaves out each bit's own capacitor mismatch, the DAC's differential nonlinearity (the design review's estimate is 0.2 LSB sigma at mid-scale). A small-signal run of the array gives the ratios exactly, but its operating point did not converge in 15 minutes in a mismatch sample, and small transient steps read them only to 0.1 to 1%. The preamplifier's input range in the charge term (0.1 V) is an assumption, not a block run; with the pair's charge following the residue, the term moves no decision's sign, as the tail that stays off during track intends.
 
