@@ -103,11 +103,6 @@ def body(off_a, off_b, vdd, temp):
     lines = [whole.offset_sources(off_a, off_b),
              f".param vdd = {vdd}",
              f".temp {temp}",
-             # The search places the step from 511 to 512 to 1/8 LSB. reltol 1e-3 in place of
-             # signoff's 1e-4 (this line comes later in the deck and wins) takes about half the
-             # CPU time; the comparison of its searches and confirming sessions with 1e-4 at
-             # the three corners and in two mismatch samples is in doc/failures.md.
-             ".option reltol=1e-3",
              "vdiff_src diff 0 0",
              "binp_src inp_src 0 v={vcm} + v(diff)/2",
              "binn_src inn_src 0 v={vcm} - v(diff)/2",

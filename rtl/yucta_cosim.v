@@ -1,7 +1,7 @@
-// Sequencer for d_cosim in ngspice. Control lines leave inverted, because each
-// reaches the analog blocks through one kit inverter. No port is wider than 32
-// bits: ngspice's Verilator shim shifts an int by the bit index, so bit 32 and
-// above land on the low bits.
+// Sequencer for d_cosim in ngspice. Control lines leave as the flops hold them;
+// the deck inverts them ahead of the kit inverter that each reaches the analog
+// blocks through. No port is wider than 32 bits: ngspice's Verilator shim shifts
+// an int by the bit index, so bit 32 and above land on the low bits.
 module yucta_cosim (
     input  wire [15:0] in,
     output wire [20:0] control_a,
@@ -23,8 +23,8 @@ module yucta_cosim (
       .data, .valid, .channel
   );
 
-  assign control_a = {~sel_a, ~win_a, ~strobe_a, ~up_a, ~dn_a, ~c0p_a, ~c0n_a};
-  assign control_b = {~sel_b, ~win_b, ~strobe_b, ~up_b, ~dn_b, ~c0p_b, ~c0n_b};
+  assign control_a = {sel_a, win_a, strobe_a, up_a, dn_a, c0p_a, c0n_a};
+  assign control_b = {sel_b, win_b, strobe_b, up_b, dn_b, c0p_b, c0n_b};
   assign stream = {data, valid, channel};
 
   // Each word is printed as it leaves, so that a long run shows its progress.

@@ -458,3 +458,58 @@ so they run last and set the end. Two steps kept it near the budget: the levels 
 the model's block runs at tt only, where model_agreement is judged, and the dac bench
 dropped its per-bit ac runs. The first CI run of this change (a5c893f) was stopped after 40
 minutes because those ac runs hung in the mismatch samples (see the block benches above).
+
+## CI within 30 minutes
+
+**Whole converter stalled at looser tolerances after power-up.** Runs of commit 682716c by
+hand, one deck each, front end extracted. At reltol 3e-4 the fourth level of the levels bench
+at ff_1v32_105c stopped at 0.796 ns ('timestep too small', 1,212 iterations at the last
+point, cause unrecorded), as it had in CI. At that instant both comparators' SR latch outputs
+sat near mid-supply and were resolving (outp_a 0.687 V, outn_a 0.580 V, channel B alike) and
+the decision buffers followed, where the 1e-4 run crossed the same instant with the latch
+still near its metastable point. At reltol 1e-3 convert at tt stopped the same way at
+1.18 ns, and the first level at tt as well. Cause: d_cosim gives its first outputs after its
+delay, and at the operating point every digital node is 0. The wrapper inverted the control
+lines, so 0 put each line at the opposite of its reset level: both channels tracking, the DAC
+lines away from rest and both strobes high with the preamplifiers off. Both StrongARM outputs
+were then low and held both SR latch outputs high. When the reset levels arrived at 0.55 ns
+both latch inputs rose together and the latches left that state into metastability, while
+every switch and DAC line of both channels moved at the same instant. Fix: the wrapper gives
+the flops' levels and the deck inverts them with XSPICE inverters (1 ps, the d_cosim delay
+cut to 499 ps, so the interface budget stays 0.5 ns), so the operating point is the reset
+state. That operating point failed at tt (gmin stepping failed, no solution), with the top
+plates floating in hold and the latches free. Left free, the latches settled at their
+metastable point (0.53 V at ss, 0.63 V at ff). With `.ic` on both SR latch outputs and the
+four top plates, held for the operating point alone, it converges at all three corners.
+
+**Tried and withdrawn on the way.** `.nodeset` on the SR latch outputs with the old
+polarity had no effect, because the StrongARM forced both outputs high at the operating point.
+Switching to reltol 1e-3 after the first 15 ns (`stop when`, `option reltol=1e-3`, `resume`)
+kept 1e-4 all the way (8,391 time points against 8,382 at 1e-4), so ngspice reads the
+tolerance once per transient. Trap integration at 1e-3 took 23% fewer iterations than gear at
+1e-3, but moved convert's first word at tt (fit 0.81 against 0.57 LSB), and trap has stopped
+this kit's MOS before, so gear stays.
+
+**A stall at 3e-4 that is not the power-up.** Convert at ss_1v08_m40c at 3e-4 (old
+power-up) stopped at 290.9 ns while channel A's StrongARM regenerated on a small residue
+(latchp 0.49 V, latchn 0.57 V, both falling, the output inverter's input rising from 0.016 to
+0.163 V over the last five points), again with the cause unrecorded, so a device's own
+convergence flag and not a node held Newton. The same run at 1e-3 and at 3e-4 with a nodeset
+passed that instant. It was not pursued further because the converter now runs at 1e-3, where
+no run stalled mid-conversion (the list below, and the trim bench, at 1e-3 since commit
+a42a5ed).
+
+**The reset state at power-up moves channel A's first word.** Compared by hand on the same
+netlists, front end extracted. At tt nothing moved: the 32 level codes and the eight convert
+words at reltol 1e-3 with the new power-up equal those at 1e-4 with the old one (code error
+0.44 LSB, convert fit 0.57 LSB), and the trim search reads +0.047 LSB on both channels with
+five conversions each, as before. At ss and ff the new power-up at 1e-4 and at 1e-3 gave the
+same eight convert words, so the tolerance moves none of them, but the power-up moves channel
+A's first word. At ss it reads 46 where the old power-up read 48 (fit 1.19 against 1.76 LSB),
+and the levels bench's code error at ss falls from 1.65 to 0.59 LSB. At ff it reads 45 where
+the old power-up read 44 (fit 1.00 against 0.57 LSB, within the 3 LSB of the function row),
+with the levels bench unchanged at 0.36 LSB. The old power-up tracked from the operating point
+and held at 0.55 ns, so A's first track began near the input; the new one holds from time zero
+with the plates at the common mode, so A's first track of two cycles covers the whole step.
+A first track as long as every other is the repair that follows with the strobe and interface
+change.
