@@ -15,6 +15,12 @@ from measure import ramp
 
 BENCHES = whole.ROOT / "benches"
 
+# The model takes only the weights and the full scale from the dac bench: charge moved between
+# settled states, which a 100 times looser charge tolerance leaves unchanged to 1e-5 at every
+# corner in 43% fewer time points. The settling and droop that the dac bench prints for itself
+# move by up to 60%, so the bench keeps signoff's tolerance and only the model's runs loosen it.
+OPTIONS = {"dac_tb.sp": ".option chgtol=1e-12"}
+
 
 def defined_cells(netlist):
     return set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text()))
@@ -36,7 +42,7 @@ def assemble(deck_name, vdd=None, temp=None):
                 continue
             line = f".include {path}"
         kept.append(line.replace("$ROOT", str(whole.ROOT)))
-    conditions = []
+    conditions = [OPTIONS[deck_name]] if deck_name in OPTIONS else []
     if vdd is not None:
         conditions.append(f".param vdd = {vdd}")
     if temp is not None:

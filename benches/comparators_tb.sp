@@ -141,6 +141,7 @@ echo "noise_b_uv = $&noise_b_uv"
 noise v(xcktc_p.1,xcktc_n.1) vktc dec 20 1k 1T
 let ktc_uv = onoise_total*1e6
 echo "ktc_uv = $&ktc_uv"
+rusage all
 
 alterparam copies = 0
 reset

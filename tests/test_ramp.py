@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -185,3 +188,13 @@ def test_front_end_figures_need_no_dac_step():
     del values["held_a7"]
     with pytest.raises(ValueError, match="held_a7"):
         ramp.front_figures(values, levels, SLOPE)
+
+
+def test_ramp_deck_saves_every_node_it_reads():
+    deck = (Path(__file__).resolve().parent.parent / "benches/ramp.sp").read_text()
+    control = deck.split(".control", 1)[1]
+    saved = {name for line in control.splitlines() if line.startswith("save ")
+             for name in re.findall(r"v\(([^()]+)\)", line)}
+    read = [line for line in deck.splitlines() if line.startswith((".meas", "let "))]
+    needed = set(re.findall(r"v\(([^()]+)\)", "\n".join(read)))
+    assert needed and needed <= saved
