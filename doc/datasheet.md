@@ -162,7 +162,7 @@ The sequencer (`rtl/sequencer.sv`, `rtl/sar_channel.sv`) holds both channel coun
 
 ## Benches
 
-Every bench is a plain ngspice deck or a Python command that writes its own decks, and `signoff/yucta.toml` and `signoff/frontend.toml` name them. signoff supplies the models, the corner and the mismatch seed. The inputs are driven through 50 ohm from sources at the common mode, the clock through 50 ohm with 50 ps edges, the reference through 10 ohm and each supply through 1 ohm. Every transient takes 1 ns as its largest step. Every bench simulates with reltol 1e-4 except trim, which takes 1e-3 (its offsets within 0.094 LSB of 1e-4 at the three corners and in two mismatch samples).
+Every bench is a plain ngspice deck or a Python command that writes its own decks, and `signoff/yucta.toml` and `signoff/frontend.toml` name them. signoff supplies the models, the corner and the mismatch seed. The inputs are driven through 50 ohm from sources at the common mode, the clock through 50 ohm with 50 ps edges, the reference through 10 ohm and each supply through 1 ohm. Every transient takes 1 ns as its largest step. The block benches simulate with reltol 1e-4. The whole converter (convert, levels, trim) takes 1e-3, which gives the same codes and trim offsets as 1e-4 at the three corners in about 0.45 of the Newton iterations, and starts from the reset state, with both SR latches and the four top plates set for the operating point alone. The model's dac runs take a charge tolerance of 1e-12, which leaves the weights it reads within 0.0003%.
 
 | bench | what it runs | figures |
 |---|---|---|

@@ -513,3 +513,24 @@ and held at 0.55 ns, so A's first track began near the input; the new one holds 
 with the plates at the common mode, so A's first track of two cycles covers the whole step.
 A first track as long as every other is the repair that follows with the strobe and interface
 change.
+
+**No cheaper solver setting for the ramp bench.** Runs at tt of commit f38cb05 against the
+bench as it stands (13,826 time points, 48,619 iterations, 80% of the time in device load).
+Every looser setting moved a figure beyond what the rows can absorb unnoticed: chgtol 1e-13
+(0.47 of the points) moved skew by 1.66 ps, reltol 3e-4 (0.67) moved the delay spread by
+1.6 ps, trap (0.76) moved the spread by 0.73 ps and the conversion gain by 0.017%. A 4 ns
+largest step saved nothing, because the step never reaches 1 ns: 44% of the points fall
+within 0.35 ns after a clock edge and 24% where the control lines switch. KLU failed the
+operating point (singular matrix at a switch's local node). Tighter settings move the figures
+as well: chgtol 1e-16 (2.65 times the points) moves the delay spread by 1.6 ps and the
+conversion gain by 0.014% against today's 1e-14, so the bench's own numerical floor is of
+that size, well inside the rows' 20 ps and 0.2%. Against the 1e-16 run trap is closer than
+today's setting on spread and gain but farther on skew, so the bench stays as it is until a
+converged reference is chosen. Lumping the unit capacitors, as a measurement only, took a
+quarter of the time off, so the 2,048 units cost about a quarter and the PSP transistors most
+of the rest.
+
+**Comparators bench at a 1 ns largest step, withdrawn.** 7.5% fewer time points and the same
+offsets and noise in seven conditions, but the pedestal moved by up to 0.35 uV, enough to
+flip the search's last step in about one channel run in two hundred, for a saving that the
+run-to-run spread of the seconds (5 to 7%) hides.
