@@ -13,7 +13,7 @@ Yucta is a two-channel time-interleaved 10-bit SAR ADC on IHP SG13G2 for the vid
 
 ## Results
 
-All figures come from the sign-off run that CI made of commit 8343cb7 on a clean clone on 2026-12-20, except where a row says otherwise. The sampling front end (four switches, phase generator and the routes between them) is drawn and simulated extracted (wire capacitance) in every bench. Every other analog block is schematic, as transistors, and the sequencer runs in Verilator inside ngspice. The SNDR is the real-number model's, on block runs at the same corner and mismatch draw.
+All figures come from the sign-off run that CI made of commit 120970a on a clean clone on 2026-12-21, except where a row says otherwise. The sampling front end (four switches, phase generator and the routes between them) is drawn and simulated extracted (wire capacitance) in every bench. Every other analog block is schematic, as transistors, and the sequencer runs in Verilator inside ngspice. The SNDR is the real-number model's, on block runs at the same corner and mismatch draw.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
@@ -24,15 +24,15 @@ All figures come from the sign-off run that CI made of commit 8343cb7 on a clean
 | spurs at fs/2 and fs/2 - fin, worst | -62.1 dBc and -53.5 dBc | | model | model, tt sample 2 and ss sample 3 |
 | offset left after the model's search and trim | 0.03 to 0.49 LSB | | model | model, all samples |
 | model against transistor codes, 16 levels | 2 LSB | 2 LSB | model and schematic | levels, tt_1v20_27c |
-| word error against the fitted lines, tt / worst corner | 0.57 / 1.76 LSB | 2 / 3 LSB | extracted front end | convert, tt_1v20_27c / ss_1v08_m40c |
+| word error against the fitted lines, tt / worst corner | 0.57 / 1.19 LSB | 2 / 3 LSB | extracted front end | convert, tt_1v20_27c / ss_1v08_m40c |
 | stream errors | 0 | 0 | extracted front end | convert, all three corners |
 | power, analog supply and reference, 20 MS/s | 0.297 mW | 1.0 mW | extracted front end | convert, tt_1v20_27c |
-| code error against the line of 16 levels, tt / worst corner | 0.44 / 1.65 LSB | 2 / 3 LSB | extracted front end | levels, tt_1v20_27c / ss_1v08_m40c |
+| code error against the line of 16 levels, tt / worst corner | 0.44 / 0.59 LSB | 2 / 3 LSB | extracted front end | levels, tt_1v20_27c / ss_1v08_m40c |
 | inter-channel skew, nominal / 8 mismatch samples | 1.16 / 8.05 ps | 15 ps (stretch 5 ps) | extracted front end | ramp, ss_1v08_m40c / tt sample 7 |
 | sampling-delay spread of a channel (the project's row) | 8.66 ps | 20 ps | extracted front end | ramp, ss_1v08_m40c |
 | gain mismatch, nominal / 8 mismatch samples | 0.019 / 0.023% | 0.2% | extracted front end | ramp, tt_1v20_27c / tt sample 3 |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| in the switches at vdd = 1.32 V | 1.421 V (not met) | 1.32 V | extracted front end | ramp, ss_1v08_m40c at 1.32 V |
-| inter-channel offset after search and trim, nominal / 4 samples | 0.13 / 0.80 LSB | 1 LSB | extracted front end | trim, ss_1v08_m40c / tt sample 2 at 1.08 V, -40 C |
+| inter-channel offset after search and trim, nominal / 4 samples | 0.13 / 0.89 LSB | 1 LSB | extracted front end | trim, ss_1v08_m40c / tt sample 2 at 1.08 V, -40 C |
 | sequencer testbench: failures, words checked | 0, 2,400 | 0, at least 1,000 | model (Verilator) | sequencer |
 | unknown output bits after reset | 0 | 0 | RTL (Icarus) | sequencer |
 | sequencer flow: violations, setup slack, hold slack | 0, -0.543 ns (not met), +0.053 ns | 0, 0, 0 | routed layout | flow (slow and fast Liberty, 5% derate) |
@@ -58,22 +58,24 @@ Longer runs are make targets outside CI, each recorded under `doc/` with the com
 
 ## Simulation time
 
-The final CI run, `bash .ci/run` on a clean clone with an empty HOME and 8 cores, took 60.4 minutes of wall time and 395 core-minutes of user time (commit 8343cb7, 2026-12-20), against a budget of 60 minutes and 420 core-minutes, so the wall time is 0.4 minutes over. At most 8 ngspice processes ran at once (counted every 20 s). The longest single ngspice run is convert at ss, under 9 minutes. `.ci/run` ends with `benches/cpu_report.py`, which sums the CPU time of each bench's runs:
+The final CI run, `bash .ci/run` on a clean clone with an empty HOME and 8 cores, took 81.2 minutes of wall time and 494 core-minutes of user time (commit 120970a, 2026-12-21). The budget is 30 minutes and 220 core-minutes on 8 cores, so both are over, and the run is listed as ci-budget in `signoff/pending`. On a 2-core machine of the same speed the same script would need about 247 minutes, more than CI's 120. At most 8 ngspice processes ran at once, 6.2 on average (counted every 20 s). `.ci/run` ends with `benches/cpu_report.py`, which sums the CPU time of each bench's runs:
 
-| bench | runs | CPU minutes |
-|---|---|---|
-| frontend (extracted) | 3 | 6.7 |
-| convert | 3 | 24.0 |
-| levels (16 levels a corner, and the model's block runs at tt) | 3 commands | 135.2 |
-| ramp | 14 | 50.5 |
-| trim | 7 commands, 17 sessions | 63.7 |
-| model (ramp, dac and comparators benches, then the model) | 11 commands | 69.4 |
-| model_typical | 1 | 5.3 |
-| flow | 1 | 5.7 |
-| sequencer | 1 | 0.2 |
-| total of the rows (the faults' runs count in the user time only) | | 360.9 |
+| bench | runs | CPU minutes, 120970a | CPU minutes, 8343cb7 | Newton iterations of one run |
+|---|---|---|---|---|
+| frontend (extracted) | 3 | 8.7 | 6.7 | |
+| convert | 3 | 18.8 | 24.0 | 40,000 (was 93,000 at ss) |
+| levels (16 levels a corner, and the model's block runs at tt) | 3 commands | 105.7 | 135.2 | 13,400 a level (was 29,700) |
+| trim | 7 commands, 17 sessions | 98.4 | 63.7 | 46,900 a search session, 30,400 a confirming one |
+| ramp | 14 | 80.9 | 50.5 | 48,600 |
+| model (ramp, dac and comparators benches, then the model) | 11 commands | 109.9 | 69.4 | dac 1,800 (was 3,300), comparators 45,500 |
+| model_typical | 1 | 7.5 | 5.3 | |
+| flow | 1 | 10.1 | 5.7 | |
+| sequencer | 1 | 0.4 | 0.2 | |
+| total of the rows (the faults' runs count in the user time only) | | 440.3 | 360.9 | |
 
-The whole converter simulates at about 0.9 s per simulated ns on one core with a 1 ns largest step. The model's block runs take 5 to 7 minutes a draw, most of it the ramp bench, and the model itself under a second.
+The two runs were made on different machines. The benches that did not change (ramp, trim, flow, front end) took 1.3 to 1.8 times as long on the machine of 120970a, where one Newton iteration of the whole converter takes about 8.2 ms against about 4.1 ms before. Iterations are therefore the measure to compare. The whole converter now takes about 86 iterations per simulated ns, 0.7 s per ns on this machine, where it took about 190 before. That halves convert and levels, and trim ran at this tolerance already.
+
+Where the time goes (`rusage all` on one run of each deck, and perf on the first 20 ns of a level): device evaluation is about 80% of every run and the PSP transistor model about half of the CPU samples of a level, and lumping the 2,048 unit capacitors (a measurement only) took a quarter off the ramp deck. The step never reaches the 1 ns largest step. A level's time points fall within 0.3 ns after a rising clock edge (25%), where the control lines switch (10%), within 0.3 ns after a falling edge (25%) and around the strobe and decision (26%). The whole converter's benches alone (convert, levels and trim) took 223 core-minutes on this machine, above the 220 of the budget, and the 32 runs of the ramp deck (its rows, the model's draws, model_typical, the levels bench's model runs and the phase-path fault) about 170 more. The floor that remains and the settings that were tried are in `doc/failures.md` (CI within 30 minutes).
 
 ## Repository
 

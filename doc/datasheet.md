@@ -57,7 +57,7 @@ The routed sequencer does not meet the first two at the flow's slow corner (1.08
 
 ## Performance
 
-Every figure below comes from the CI run of commit 8343cb7 on a clean clone (2026-12-20) unless the run column says otherwise. "Extracted front end" means the sampling front end is the extracted layout and the other blocks are schematic, as transistors.
+Every figure below comes from the CI run of commit 8343cb7 on a clean clone (2026-12-20) unless the run column says otherwise. The convert, levels and trim figures come from the CI run of commit 120970a (2026-12-21), the first with the whole converter at reltol 1e-3 from the reset state; the skew, gain mismatch, switch stress, delay spread, power, model SNDR, sequencer and flow figures of both runs are the same. "Extracted front end" means the sampling front end is the extracted layout and the other blocks are schematic, as transistors.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
@@ -72,10 +72,10 @@ Every figure below comes from the CI run of commit 8343cb7 on a clean clone (202
 | comparator noise, input-referred, estimate from .noise | 0.12 (ss) to 0.18 LSB (ff) rms | | .noise of the preamplifier, schematic | comparators bench inside model |
 | kT/C noise, estimate from .noise | 0.048 (ss) to 0.068 LSB (ff) rms | | .noise, schematic | comparators bench inside model |
 | model against transistor codes, 16 levels | 2 LSB | 2 LSB | model and extracted front end | levels, tt_1v20_27c |
-| word error against the fitted lines | 0.57 LSB (tt), 1.76 LSB (ss), 0.57 LSB (ff) | 2 LSB tt, 3 LSB | extracted front end | convert |
+| word error against the fitted lines | 0.57 LSB (tt), 1.19 LSB (ss), 1.00 LSB (ff) | 2 LSB tt, 3 LSB | extracted front end | convert, CI run of 120970a |
 | stream errors | 0 | 0 | extracted front end | convert |
 | power, analog supply and reference | 0.297 mW | 1.0 mW | extracted front end | convert, tt_1v20_27c |
-| code error against the line of 16 levels | 0.44 LSB (tt), 1.65 LSB (ss), 0.36 LSB (ff) | 2 LSB tt, 3 LSB | extracted front end | levels |
+| code error against the line of 16 levels | 0.44 LSB (tt), 0.59 LSB (ss), 0.36 LSB (ff) | 2 LSB tt, 3 LSB | extracted front end | levels, CI run of 120970a |
 | inter-channel skew | 0.16 (tt), 1.16 (ss), 0.38 ps (ff); 0.95 to 8.05 ps in 8 samples | 15 ps (stretch 5 ps) | extracted front end | ramp |
 | skew over 30 samples | sigma 2.87 ps, worst 9.99 ps | 15 ps | extracted front end | `make sweep-ramp`, commit a42a5ed (`doc/sweeps/ramp.md`) |
 | sampling-delay spread of a channel | 6.91 to 8.66 ps | 20 ps (the project's row) | extracted front end | ramp |
@@ -83,7 +83,7 @@ Every figure below comes from the CI run of commit 8343cb7 on a clean clone (202
 | gain mismatch in the model's ramp runs at ss | 0.10 to 0.28% in 4 samples (not met) | 0.2% | extracted front end | ramp inside model, ss_1v08_m40c |
 | device stress in the switches at vdd = 1.32 V | 1.367 to 1.421 V (not met) | 1.32 V | extracted front end | ramp at 1.32 V |
 | forward junction bias in the switches | up to 0.228 V (not met) | reverse-biased | extracted front end | ramp |
-| inter-channel offset after search and trim | 0 (tt), 0.13 (ss), 0 LSB (ff); 0.27 to 0.80 LSB in 4 samples | 1 LSB | extracted front end | trim |
+| inter-channel offset after search and trim | 0 (tt), 0.13 (ss), 0 LSB (ff); 0.27 to 0.89 LSB in 4 samples | 1 LSB | extracted front end | trim, CI run of 120970a |
 | sequencer testbench: failures, words checked | 0, 2,400 | 0, 1,000 | model and RTL (Verilator) | sequencer |
 | output bits unknown after reset | 0 | 0 | RTL (Icarus) | sequencer |
 | sequencer flow: violations | 0 (and 15 chip density items, apart) | 0 | routed layout | flow |
@@ -121,7 +121,7 @@ The model's spectrum of the worst run in CI (ss_1v08_m40c, sample 2, 49.98 dB), 
 
 ![Code error of the 16 levels at each corner](levels.png)
 
-Each channel's code minus its fitted line at the 16 levels, at the three corners (levels bench, extracted front end, CI run of 8343cb7; `make plots RUNS=...`). The largest is channel A's first level at ss.
+Each channel's code minus its fitted line at the 16 levels, at the three corners (levels bench, extracted front end, CI run of 120970a; `make plots RUNS=...`). Every code lies within 0.6 LSB of its line. Before the converter started from the reset state, channel A's first level at ss stood 1.65 LSB off.
 
 ![Skew and gain mismatch over 30 mismatch samples](ramp_sweep.png)
 

@@ -534,3 +534,23 @@ of the rest.
 offsets and noise in seven conditions, but the pedestal moved by up to 0.35 uV, enough to
 flip the search's last step in about one channel run in two hundred, for a saving that the
 run-to-run spread of the seconds (5 to 7%) hides.
+
+**Longest commands first, withdrawn.** The benches were listed in `signoff/yucta.toml` with
+levels, trim and model first, so that the pool would start them first. In the CI run of
+commit 120970a signoff started convert, levels and ramp first and trim and model after them,
+the order of the rows in the locked limits, so the list order had no effect and the original
+order was put back. The model's twelve runs therefore still start last.
+
+**Budget not met in CI.** The CI run of commit 120970a on a clean clone took 81.2 minutes and
+494 core-minutes on 8 cores, against 30 minutes and 220 core-minutes. Its machine takes about
+8.2 ms a Newton iteration of the whole converter, where the run of 8343cb7 (60.4 minutes, 395
+core-minutes) had about 4.1 ms, and the benches that did not change took 1.3 to 1.8 times
+longer. Per bench: levels 105.7, model 109.9, trim 98.4, ramp 80.9, convert 18.8, flow 10.1,
+frontend 8.7, model_typical 7.5 CPU minutes. Cause: at reltol 1e-3 the converter's benches
+need 86 iterations per simulated ns, and convert, levels and trim together simulate about
+17 us of the whole converter, 223 core-minutes on this machine before any block bench. The
+ramp deck runs 32 times (its rows, the model's draws and the faults) at about 5.5 minutes, and
+none of its solver settings held its figures. Not fixed; listed as ci-budget. The same run
+moved one figure that the trim bench already computed at 1e-3: mismatch sample 2 reads 0.891
+LSB at 1.08 V and -40 C where it read 0.797 (the power-up moved its search), inside the 1 LSB
+of the row.
