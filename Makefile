@@ -51,8 +51,8 @@ test: cosim model layout
 # the whole converter on a ramp at typical, printing each word as it leaves
 CONVERT_LOG := build/convert/spec/convert/tt_1v20_27c/run.log
 convert: cosim layout
-	@echo "convert: the whole converter on transistors at tt_1v20_27c, about 8 minutes on one core;"
-	@echo "its eight valid words show as they leave, the first after about two minutes"
+	@echo "convert: the whole converter on transistors at tt_1v20_27c, about 6 minutes on one core;"
+	@echo "its eight valid words show as they leave, the first after about a minute and a half"
 	rm -rf build/convert
 	signoff sim signoff/yucta.toml convert --corner tt_1v20_27c --out build/convert > build/convert.log 2>&1 & run=$$!; \
 	tail --pid=$$run -F $(CONVERT_LOG) 2> /dev/null | grep --line-buffered '^yucta word'; \

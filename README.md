@@ -44,7 +44,7 @@ The front end's configuration ends SIGNOFF PASS. The converter's ends SIGNOFF OP
 
 ## Running it
 
-The main job converts a ramp with the whole circuit on transistors at the typical corner and shows each output word as it leaves (about 8 minutes on one core):
+The main job converts a ramp with the whole circuit on transistors at the typical corner and shows each output word as it leaves (about 6 minutes on one core of the CI machine):
 
     make convert
 
