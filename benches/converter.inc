@@ -14,12 +14,13 @@
 .option rshunt=1e12
 
 * The whole converter runs at reltol 1e-3 in place of signoff's 1e-4 (this line comes after the
-* header and wins), which halves its time points and Newton iterations with the same codes.
+* header and wins), which halves its time points and Newton iterations with the same codes as
+* 1e-4 in the runs compared (doc/failures.md).
 .option reltol=1e-3
 
 * Power-up state. The operating point is taken in reset, where both SR latches hold their state
 * and the top plates float, so both are set here for the operating point alone. Left free, the
-* latches settled at their metastable point and stalled Newton in the first nanosecond.
+* latches settled at their metastable point and the operating point at tt found no solution.
 .ic v(outp_a)=0 v(outn_a)={vdd} v(outp_b)=0 v(outn_b)={vdd}
 .ic v(xdut.top_pa)={vcm} v(xdut.top_na)={vcm} v(xdut.top_pb)={vcm} v(xdut.top_nb)={vcm}
 

@@ -162,7 +162,7 @@ The sequencer (`rtl/sequencer.sv`, `rtl/sar_channel.sv`) holds both channel coun
 
 ## Benches
 
-Every bench is a plain ngspice deck or a Python command that writes its own decks, and `signoff/yucta.toml` and `signoff/frontend.toml` name them. signoff supplies the models, the corner and the mismatch seed. The inputs are driven through 50 ohm from sources at the common mode, the clock through 50 ohm with 50 ps edges, the reference through 10 ohm and each supply through 1 ohm. Every transient takes 1 ns as its largest step. The block benches simulate with reltol 1e-4. The whole converter (convert, levels, trim) takes 1e-3, which gives the same codes and trim offsets as 1e-4 at the three corners in about 0.45 of the Newton iterations, and starts from the reset state, with both SR latches and the four top plates set for the operating point alone. The model's dac runs take a charge tolerance of 1e-12, which leaves the weights it reads within 0.0003%.
+Every bench is a plain ngspice deck or a Python command that writes its own decks, and `signoff/yucta.toml` and `signoff/frontend.toml` name them. signoff supplies the models, the corner and the mismatch seed. The inputs are driven through 50 ohm from sources at the common mode, the clock through 50 ohm with 50 ps edges, the reference through 10 ohm and each supply through 1 ohm. Every transient takes 1 ns as its largest step. The block benches simulate with reltol 1e-4. The whole converter (convert, levels, trim) takes 1e-3 in about 0.45 of the Newton iterations of 1e-4, and starts from the reset state, with both SR latches and the four top plates set for the operating point alone. In hand runs with the extracted front end, 1e-3 gave the same 32 level codes, eight convert words and trim search as 1e-4 at tt, and the same eight convert words at ss and ff; the levels at ss and ff were run at 1e-3 only. The model's dac runs take a charge tolerance of 1e-12, which leaves the weights it reads within 0.0003%.
 
 | bench | what it runs | figures |
 |---|---|---|
