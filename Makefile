@@ -3,7 +3,13 @@
 PYTHON ?= python3
 COSIM := build/cosim/yucta_cosim.so
 GDS := build/layout/frontend.gds
+# The kit's PCell library writes each preprocessed module to $TMPDIR/<module>_pre.py and removes it
+# after loading, so two KLayout runs sharing /tmp (a fault's build beside another) can delete each
+# other's file; every run here gets a folder of its own (mktemp -d) and removes it afterwards.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+define klayout_run
+tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r $(1); status=$$?; rm -rf $$tmp; exit $$status
+endef
 RTL := rtl/yucta_cosim.v rtl/sar_channel.sv rtl/sequencer.sv
 MODEL := build/model/yucta_model
 MODEL_SOURCES := model/signal.sv model/channel.sv rtl/sar_channel.sv rtl/sequencer.sv model/converter.sv model/yucta_model.sv
@@ -21,11 +27,11 @@ layout: $(GDS)
 # the front end drawn from the kit's PCells, and its picture for the documents
 $(GDS): layout/frontend.py
 	mkdir -p build/layout
-	$(KLAYOUT) -r layout/frontend.py > build/layout/frontend.log 2>&1 || { tail -20 build/layout/frontend.log; exit 1; }
+	( $(call klayout_run,layout/frontend.py) ) > build/layout/frontend.log 2>&1 || { tail -20 build/layout/frontend.log; exit 1; }
 	test -s $@
 
 layout-picture: $(GDS)
-	$(KLAYOUT) -r layout/plot.py
+	$(call klayout_run,layout/plot.py)
 
 # vlnggen names the library after the first .v file and builds in the current folder
 $(COSIM): $(RTL)

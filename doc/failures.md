@@ -149,6 +149,16 @@ sampling edge, with the D9 strobe; the preamplifier was still turning on, and D9
 for the smaller inputs. Fix: the chain's devices are 2 um wide in the schematic and the
 layout. Convert at ss then reads 48, 179, 312, 445, 579, 712, 845, 977 (fit error 1.76 LSB).
 
+**Planted fault's layout build failed at random.** A CI run stopped with the phase_path
+fault's build (`make -B layout` in signoff's copy) failing in the kit's PCell library:
+FileNotFoundError on /tmp/bondpad_code_pre.py. Cause: the library writes each preprocessed
+PCell module to the temporary folder under a fixed name and removes it after loading, so two
+KLayout runs at once (the phase_path and boot_capacitor faults both build the layout) can
+remove each other's file. Six copies of the tree each building the layout at once, five
+rounds by hand: 3 of 30 builds failed this way. Fix: every KLayout run of the Makefile gets a
+temporary folder of its own (`mktemp -d` as TMPDIR) and removes it afterwards; ten rounds of
+the same six parallel builds then gave 60 of 60.
+
 ## Benches
 
 **Feedthrough read as skew.** With the drawn front end, the front end's bench read 6.5 ps of
