@@ -564,3 +564,32 @@ none of its solver settings held its figures. Not fixed; listed as ci-budget. Th
 moved one figure that the trim bench already computed at 1e-3: mismatch sample 2 reads 0.891
 LSB at 1.08 V and -40 C where it read 0.797 (the power-up moved its search), inside the 1 LSB
 of the row.
+
+**Reltol 3e-3 for the whole converter, withdrawn.** At tt (commit 4bf6988, by hand) four
+levels and convert ran a third of the iterations of 1e-3 (5,053 a level against 13,300), and
+gave no word at all: every output bit and the valid flag stayed at 0 for the 155 ns of each
+level, and the four levels' runs were identical point for point, so the converter never ran.
+The cause was not pursued. At 1e-3 the tolerance on a top plate near 0.6 V is 0.6 mV, under
+half an LSB (0.78 mV), and at 3e-3 it would be over an LSB, so 1e-3 stays.
+
+**Where the floor lies.** The runs below are what the locked rows and the specification's own
+methods ask for, at the loosest tolerance at which each deck still gives its figures. CPU
+figures are from the CI run of commit 120970a on its 8-core machine, whose benches have not
+changed since.
+
+| deck | runs | what asks for them | tolerance, and why not looser | CPU minutes |
+|---|---|---|---|---|
+| one level of the whole converter, 155 ns | 48 | 16 levels a corner, each its own short run (Linearity), three corners | 1e-3; 3e-3 gave no word | 99.8 |
+| ramp deck, 217 ns | 32 | skew, gain and stress rows (14 runs), the model's twelve draws, model_typical and the levels bench's model at tt (14), the planted faults (4) | 1e-4; 3e-4 reads skew 1.37 ps where a run at chgtol 1e-16 reads 0.07 ps and 1e-4 reads 0.16 ps, because 1 ps of delay is 50 uV at the bench's 0.05 V/ns | 182.1 |
+| trim sessions of the whole converter | 17 | offset at three corners and four samples, each searched at 1.2 V and 27 C and confirmed where it runs | 1e-3 | 103.4 |
+| comparators bench, 230 ns | 23 | each model draw at its corner, and at the search's 1.2 V and 27 C where these differ | 1e-4; a 1 ns largest step moved the pedestal | 65.0 |
+| convert, 460 ns | 3 | function at three corners | 1e-3 | 20.0 |
+| dac bench | 15 | each model draw | chgtol 1e-12 | 3.9 |
+
+That is 474 of the run's 494 core-minutes. The levels and the ramp deck alone take 282,
+above the 220 of the budget, and even spread perfectly over 8 cores the ngspice runs take 59
+minutes, against 30. The levers that remain are smaller than the gap: lumping the 16-unit
+tiles (about 12% of a whole-converter run, and a quarter of the ramp deck) would replace the
+DAC's unit capacitors and their separate mismatch draws by one device a tile, and the kit
+cells between sequencer and analog blocks as behavioural inverters (10%) would take kit
+devices out of the converter. Neither was taken, and the budget stays open as ci-budget.
