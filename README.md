@@ -13,7 +13,7 @@ Yucta is a two-channel time-interleaved 10-bit SAR ADC on IHP SG13G2 for the vid
 
 ## Results
 
-All figures come from the sign-off run that CI made of commit 120970a on a clean clone on 2026-12-21, except where a row says otherwise. The sampling front end (four switches, phase generator and the routes between them) is drawn and simulated extracted (wire capacitance) in every bench. Every other analog block is schematic, as transistors, and the sequencer runs in Verilator inside ngspice. The SNDR is the real-number model's, on block runs at the same corner and mismatch draw.
+All figures come from the sign-off run that CI made of commit 56f6c5c on a clean clone on 2026-12-21 (the same figures as the run of 120970a), except where a row says otherwise. The sampling front end (four switches, phase generator and the routes between them) is drawn and simulated extracted (wire capacitance) in every bench. Every other analog block is schematic, as transistors, and the sequencer runs in Verilator inside ngspice. The SNDR is the real-number model's, on block runs at the same corner and mismatch draw.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
@@ -58,24 +58,24 @@ Longer runs are make targets outside CI, each recorded under `doc/` with the com
 
 ## Simulation time
 
-The final CI run, `bash .ci/run` on a clean clone with an empty HOME and 8 cores, took 81.2 minutes of wall time and 494 core-minutes of user time (commit 120970a, 2026-12-21). The budget is 30 minutes and 220 core-minutes on 8 cores, so both are over, and the run is listed as ci-budget in `signoff/pending`. On a 2-core machine of the same speed the same script would need about 247 minutes, more than CI's 120. At most 8 ngspice processes ran at once, 6.2 on average (counted every 20 s). `.ci/run` ends with `benches/cpu_report.py`, which sums the CPU time of each bench's runs:
+The final CI run, `bash .ci/run` on a clean clone with an empty HOME and 8 cores, took 75.7 minutes of wall time and 466 core-minutes of user time (commit 56f6c5c, 2026-12-21). The budget is 30 minutes and 220 core-minutes on 8 cores, so both are over, and the run is listed as ci-budget in `signoff/pending`. On a 2-core machine of the same speed the same script would need about 233 minutes, more than CI's 120. At most 8 ngspice processes ran at once, 6.2 on average (counted every 20 s). `.ci/run` ends with `benches/cpu_report.py`, which sums the CPU time of each bench's runs:
 
-| bench | runs | CPU minutes, 120970a | CPU minutes, 8343cb7 | Newton iterations of one run |
-|---|---|---|---|---|
-| frontend (extracted) | 3 | 8.7 | 6.7 | |
-| convert | 3 | 18.8 | 24.0 | 40,000 (was 93,000 at ss) |
-| levels (16 levels a corner, and the model's block runs at tt) | 3 commands | 105.7 | 135.2 | 13,400 a level (was 29,700) |
-| trim | 7 commands, 17 sessions | 98.4 | 63.7 | 46,900 a search session, 30,400 a confirming one |
-| ramp | 14 | 80.9 | 50.5 | 48,600 |
-| model (ramp, dac and comparators benches, then the model) | 11 commands | 109.9 | 69.4 | dac 1,800 (was 3,300), comparators 45,500 |
-| model_typical | 1 | 7.5 | 5.3 | |
-| flow | 1 | 10.1 | 5.7 | |
-| sequencer | 1 | 0.4 | 0.2 | |
-| total of the rows (the faults' runs count in the user time only) | | 440.3 | 360.9 | |
+| bench | runs | CPU minutes, 56f6c5c | CPU minutes, 120970a | CPU minutes, 8343cb7 | Newton iterations of one run |
+|---|---|---|---|---|---|
+| frontend (extracted) | 3 | 11.2 | 8.7 | 6.7 | |
+| convert | 3 | 19.7 | 18.8 | 24.0 | 40,000 (was 93,000 at ss) |
+| levels (16 levels a corner, and the model's block runs at tt) | 3 commands | 98.2 | 105.7 | 135.2 | 13,400 a level (was 29,700) |
+| trim | 7 commands, 17 sessions | 88.9 | 98.4 | 63.7 | 46,900 a search session, 30,400 a confirming one |
+| ramp | 14 | 76.3 | 80.9 | 50.5 | 48,600 |
+| model (ramp, dac and comparators benches, then the model) | 11 commands | 106.0 | 109.9 | 69.4 | dac 1,800 (was 3,300), comparators 45,500 |
+| model_typical | 1 | 6.7 | 7.5 | 5.3 | |
+| flow | 1 | 8.3 | 10.1 | 5.7 | |
+| sequencer | 1 | 0.4 | 0.4 | 0.2 | |
+| total of the rows (the faults' runs count in the user time only) | | 415.9 | 440.3 | 360.9 | |
 
-The two runs were made on different machines. The benches that did not change (ramp, trim, flow, front end) took 1.3 to 1.8 times as long on the machine of 120970a, where one Newton iteration of the whole converter takes about 8.2 ms against about 4.1 ms before. Iterations are therefore the measure to compare. The whole converter now takes about 86 iterations per simulated ns, 0.7 s per ns on this machine, where it took about 190 before. That halves convert and levels, and trim ran at this tolerance already.
+The runs of 56f6c5c and 120970a ran the same benches, and their bench times differ by up to 10%, from machine to machine and load to load. The run of 8343cb7 was made on a faster machine: the benches that did not change (ramp, trim, flow, front end) took 1.3 to 1.8 times as long on the machine of 120970a, where one Newton iteration of the whole converter takes about 8.2 ms against about 4.1 ms before. Iterations are therefore the measure to compare. The whole converter now takes about 86 iterations per simulated ns, 0.7 s per ns on this machine, where it took about 190 before. That halves convert and levels, and trim ran at this tolerance already.
 
-Where the time goes (`rusage all` on one run of each deck, and perf on the first 20 ns of a level): device evaluation is about 80% of every run and the PSP transistor model about half of the CPU samples of a level, and lumping the 2,048 unit capacitors (a measurement only) took a quarter off the ramp deck. The step never reaches the 1 ns largest step. A level's time points fall within 0.3 ns after a rising clock edge (25%), where the control lines switch (10%), within 0.3 ns after a falling edge (25%) and around the strobe and decision (26%). The whole converter's benches alone (convert, levels and trim) took 223 core-minutes on this machine, above the 220 of the budget, and the 32 runs of the ramp deck (its rows, the model's draws, model_typical, the levels bench's model runs and the phase-path fault) about 170 more. The settings that were tried are in `doc/failures.md` (CI within 30 minutes), with the floor. The runs that the rows and the specification's methods ask for, at the loosest tolerance at which each deck still gives its figures, take 474 core-minutes of ngspice on this machine. The 48 levels (each level its own run, at reltol 1e-3, where 3e-3 gave no word) take 100 of them and the 32 ramp-deck runs (at 1e-4, where 3e-4 reads 1.37 ps of skew against 0.07 ps in a converged run) 182, so these two alone are over the 220 of the budget.
+Where the time goes (`rusage all` on one run of each deck, and perf on the first 20 ns of a level): device evaluation is about 80% of every run and the PSP transistor model about half of the CPU samples of a level, and lumping the 2,048 unit capacitors (a measurement only) took a quarter off the ramp deck. The step never reaches the 1 ns largest step. A level's time points fall within 0.3 ns after a rising clock edge (25%), where the control lines switch (10%), within 0.3 ns after a falling edge (25%) and around the strobe and decision (26%). The whole converter's benches alone (convert, levels and trim) took 207 core-minutes in the final run, and the 32 runs of the ramp deck (its rows, the model's draws, model_typical, the levels bench's model runs and the planted faults) 170 more. The settings that were tried are in `doc/failures.md` (CI within 30 minutes), with the floor. The runs that the rows and the specification's methods ask for, at the loosest tolerance at which each deck still gives its figures, took 434 core-minutes of ngspice in the final run. The 48 levels (each level its own run, at reltol 1e-3, where 3e-3 gave no word) took 89 of them and the 32 ramp-deck runs (at 1e-4, where 3e-4 reads 1.37 ps of skew against 0.07 ps in a converged run) 170, so these two alone are over the 220 of the budget.
 
 ## Repository
 

@@ -574,21 +574,20 @@ half an LSB (0.78 mV), and at 3e-3 it would be over an LSB, so 1e-3 stays.
 
 **Where the floor lies.** The runs below are what the locked rows and the specification's own
 methods ask for, at the loosest tolerance at which each deck still gives its figures. CPU
-figures are from the CI run of commit 120970a on its 8-core machine, whose benches have not
-changed since.
+figures are ngspice's own analysis times in the CI run of commit 56f6c5c on 8 cores.
 
 | deck | runs | what asks for them | tolerance, and why not looser | CPU minutes |
 |---|---|---|---|---|
-| one level of the whole converter, 155 ns | 48 | 16 levels a corner, each its own short run (Linearity), three corners | 1e-3; 3e-3 gave no word | 99.8 |
-| ramp deck, 217 ns | 32 | skew, gain and stress rows (14 runs), the model's twelve draws, model_typical and the levels bench's model at tt (14), the planted faults (4) | 1e-4; 3e-4 reads skew 1.37 ps where a run at chgtol 1e-16 reads 0.07 ps and 1e-4 reads 0.16 ps, because 1 ps of delay is 50 uV at the bench's 0.05 V/ns | 182.1 |
-| trim sessions of the whole converter | 17 | offset at three corners and four samples, each searched at 1.2 V and 27 C and confirmed where it runs | 1e-3 | 103.4 |
-| comparators bench, 230 ns | 23 | each model draw at its corner, and at the search's 1.2 V and 27 C where these differ | 1e-4; a 1 ns largest step moved the pedestal | 65.0 |
-| convert, 460 ns | 3 | function at three corners | 1e-3 | 20.0 |
-| dac bench | 15 | each model draw | chgtol 1e-12 | 3.9 |
+| one level of the whole converter, 155 ns | 48 | 16 levels a corner, each its own short run (Linearity), three corners | 1e-3; 3e-3 gave no word | 89.2 |
+| ramp deck, 217 ns | 32 | skew, gain and stress rows (14 runs), the model's twelve draws, model_typical and the levels bench's model at tt (14), the planted faults (4) | 1e-4; 3e-4 reads skew 1.37 ps where a run at chgtol 1e-16 reads 0.07 ps and 1e-4 reads 0.16 ps, because 1 ps of delay is 50 uV at the bench's 0.05 V/ns | 169.9 |
+| trim sessions of the whole converter | 17 | offset at three corners and four samples, each searched at 1.2 V and 27 C and confirmed where it runs | 1e-3 | 88.8 |
+| comparators bench, 230 ns | 23 | each model draw at its corner, and at the search's 1.2 V and 27 C where these differ | 1e-4; a 1 ns largest step moved the pedestal | 60.2 |
+| convert, 460 ns | 3 | function at three corners | 1e-3 | 22.0 |
+| dac bench | 15 | each model draw | chgtol 1e-12 | 3.6 |
 
-That is 474 of the run's 494 core-minutes. The levels and the ramp deck alone take 282,
-above the 220 of the budget, and even spread perfectly over 8 cores the ngspice runs take 59
-minutes, against 30. The levers that remain are smaller than the gap: lumping the 16-unit
+That is 434 of the run's 466 core-minutes (75.7 minutes of wall time). The levels and the
+ramp deck alone take 259, above the 220 of the budget, and even spread perfectly over 8 cores
+the ngspice runs take 54 minutes, against 30. The levers that remain are smaller than the gap: lumping the 16-unit
 tiles (about 12% of a whole-converter run, and a quarter of the ramp deck) would replace the
 DAC's unit capacitors and their separate mismatch draws by one device a tile, and the kit
 cells between sequencer and analog blocks as behavioural inverters (10%) would take kit
