@@ -114,4 +114,4 @@ and says where that bench still misses or is not built; those items stand in
      - CI took 94 of its 120 minutes and 662 core-minutes on 8 cores before the extracted front end, the model and the flow were added.
      - high
      - Every transient takes 1 ns as its largest step, the offset search takes five conversions a channel, a confirming trim session runs only where supply or temperature differ from the search's and starts at the step that the search and the codes predict (three or four conversions a channel), every command bench runs one ngspice process at a time, so that no more ngspice processes run than cores, a command bench adds up to two processes only on cores that signoff's pool leaves free, the whole converter's benches (convert, levels, trim) take reltol 1e-3 and start from the sequencer's reset state (the same level codes, convert words and trim search as 1e-4 at tt, and the same convert words at ss and ff), and the ramp bench drives the DAC drivers' inputs from sources instead of 68 kit inverters and takes its stress figures from the saved voltages instead of behavioural sources.
-     - CI's own run: ``benches/cpu_report.py`` prints each bench's CPU time, and the README's time table gives it against the budget. With the whole converter at reltol 1e-3 the CI run of 120970a took 81.2 minutes and 494 core-minutes on a machine that takes twice the time per Newton iteration of earlier runs, over the budget of 30 minutes and 220 core-minutes (listed in ``signoff/pending``).
+     - CI's own run: ``benches/cpu_report.py`` prints each bench's CPU time, and the README's time table gives it against the budget. With the whole converter at reltol 1e-3 the CI run of 56f6c5c took 75.7 minutes and 466 core-minutes on a machine that takes twice the time per Newton iteration of earlier runs, over the budget of 30 minutes and 220 core-minutes. The runs that the rows ask for take 434 of them at the loosest tolerance that keeps their figures (listed in ``signoff/pending``).

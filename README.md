@@ -75,7 +75,7 @@ The final CI run, `bash .ci/run` on a clean clone with an empty HOME and 8 cores
 
 The runs of 56f6c5c and 120970a ran the same benches, and their bench times differ by up to 10%, from machine to machine and load to load. The run of 8343cb7 was made on a faster machine: the benches that did not change (ramp, trim, flow, front end) took 1.3 to 1.8 times as long on the machine of 120970a, where one Newton iteration of the whole converter takes about 8.2 ms against about 4.1 ms before. Iterations are therefore the measure to compare. The whole converter now takes about 86 iterations per simulated ns, 0.7 s per ns on this machine, where it took about 190 before. That halves convert and levels, and trim ran at this tolerance already.
 
-Where the time goes (`rusage all` on one run of each deck, and perf on the first 20 ns of a level): device evaluation is about 80% of every run and the PSP transistor model about half of the CPU samples of a level, and lumping the 2,048 unit capacitors (a measurement only) took a quarter off the ramp deck. The step never reaches the 1 ns largest step. A level's time points fall within 0.3 ns after a rising clock edge (25%), where the control lines switch (10%), within 0.3 ns after a falling edge (25%) and around the strobe and decision (26%). The whole converter's benches alone (convert, levels and trim) took 207 core-minutes in the final run, and the 32 runs of the ramp deck (its rows, the model's draws, model_typical, the levels bench's model runs and the planted faults) 170 more. The settings that were tried are in `doc/failures.md` (CI within 30 minutes), with the floor. The runs that the rows and the specification's methods ask for, at the loosest tolerance at which each deck still gives its figures, took 434 core-minutes of ngspice in the final run. The 48 levels (each level its own run, at reltol 1e-3, where 3e-3 gave no word) took 89 of them and the 32 ramp-deck runs (at 1e-4, where 3e-4 reads 1.37 ps of skew against 0.07 ps in a converged run) 170, so these two alone are over the 220 of the budget.
+Where the time goes (`rusage all` on one run of each deck, and perf on the first 20 ns of a level): device evaluation is about 80% of every run and the PSP transistor model about half of the CPU samples of a level, and lumping the 2,048 unit capacitors (a measurement only) took a quarter off the ramp deck. The step never reaches the 1 ns largest step. A level's time points fall within 0.3 ns after a rising clock edge (25%), where the control lines switch (10%), within 0.3 ns after a falling edge (25%) and around the strobe and decision (26%). The whole converter's benches alone (convert, levels and trim) took 207 core-minutes in the final run, and the 32 runs of the ramp deck (its rows, the model's draws, model_typical, the levels bench's model runs and the planted faults) 170 more. The settings that were tried are in `doc/failures.md` (CI within 30 minutes), with the floor. The runs that the rows and the specification's methods ask for, at the loosest tolerance at which each deck still gives its figures, took 434 core-minutes of ngspice in the final run. The 48 levels (each level its own run, at reltol 1e-3, where 3e-3 gave no word) took 89 of them and the 32 ramp-deck runs (at 1e-4, where 3e-4 reads 1.37 ps of skew against 0.07 ps in a converged run, both at tt by hand on commit f38cb05) 170, so these two alone are over the 220 of the budget.
 
 ## Repository
 

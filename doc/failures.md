@@ -579,7 +579,7 @@ figures are ngspice's own analysis times in the CI run of commit 56f6c5c on 8 co
 | deck | runs | what asks for them | tolerance, and why not looser | CPU minutes |
 |---|---|---|---|---|
 | one level of the whole converter, 155 ns | 48 | 16 levels a corner, each its own short run (Linearity), three corners | 1e-3; 3e-3 gave no word | 89.2 |
-| ramp deck, 217 ns | 32 | skew, gain and stress rows (14 runs), the model's twelve draws, model_typical and the levels bench's model at tt (14), the planted faults (4) | 1e-4; 3e-4 reads skew 1.37 ps where a run at chgtol 1e-16 reads 0.07 ps and 1e-4 reads 0.16 ps, because 1 ps of delay is 50 uV at the bench's 0.05 V/ns | 169.9 |
+| ramp deck, 217 ns | 32 | skew, gain and stress rows (14 runs), the model's twelve draws, model_typical and the levels bench's model at tt (14), the planted faults (4) | 1e-4; at tt by hand (commit f38cb05) 3e-4 reads skew 1.37 ps where a run at chgtol 1e-16 reads 0.07 ps and 1e-4 reads 0.16 ps, because 1 ps of delay is 50 uV at the bench's 0.05 V/ns | 169.9 |
 | trim sessions of the whole converter | 17 | offset at three corners and four samples, each searched at 1.2 V and 27 C and confirmed where it runs | 1e-3 | 88.8 |
 | comparators bench, 230 ns | 23 | each model draw at its corner, and at the search's 1.2 V and 27 C where these differ | 1e-4; a 1 ns largest step moved the pedestal | 60.2 |
 | convert, 460 ns | 3 | function at three corners | 1e-3 | 22.0 |
