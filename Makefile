@@ -14,7 +14,7 @@ RTL := rtl/yucta_cosim.v rtl/sar_channel.sv rtl/sequencer.sv
 MODEL := build/model/yucta_model
 MODEL_SOURCES := model/signal.sv model/channel.sv rtl/sar_channel.sv rtl/sequencer.sv model/converter.sv model/yucta_model.sv
 
-.PHONY: all cosim model layout layout-picture test flow convert sweep-comparator sweep-ramp sweep-model plots crossed clean
+.PHONY: all cosim model layout layout-picture test flow convert sweep-comparator sweep-ramp sweep-ramp-ss sweep-model tone plots crossed clean
 
 all: cosim model layout
 
@@ -80,6 +80,12 @@ sweep-ramp: layout
 	signoff sim signoff/yucta.toml ramp --corner tt_1v20_27c --samples 30 --out build/sweep/ramp -j 8; status=$$?; \
 	$(PYTHON) benches/sweep.py ramp --cores 8 --design "commit $$(git rev-parse --short HEAD), front end extracted" && exit $$status
 
+# the same at the slow corner, where the channels' gain match is hardest
+sweep-ramp-ss: layout
+	signoff sim signoff/yucta.toml ramp --corner ss_1v08_m40c --samples 30 --out build/sweep/ramp_ss -j 8; status=$$?; \
+	$(PYTHON) benches/sweep.py ramp --corner ss_1v08_m40c --runs build/sweep/ramp_ss --page doc/sweeps/ramp_ss.md --cores 8 \
+		--design "commit $$(git rev-parse --short HEAD), front end extracted" && exit $$status
+
 # the model's SNDR over 30 mismatch samples at the corner where CI finds it lowest, and the
 # spectrum of its worst sample for the datasheet
 MODEL_CORNER ?= ss_1v08_m40c
@@ -87,6 +93,21 @@ sweep-model: model layout
 	signoff sim signoff/yucta.toml model --corner $(MODEL_CORNER) --samples 30 --out build/sweep/model -j 8; status=$$?; \
 	$(PYTHON) benches/sweep.py model --corner $(MODEL_CORNER) --cores 8 --design "commit $$(git rev-parse --short HEAD), front end extracted"; \
 	$(PYTHON) benches/plots.py worst build/sweep/model doc/model_spectrum.png && exit $$status
+
+# The whole converter on transistors beside the model on one coherent tone of 64 words, at
+# CORNER without mismatch (SAMPLE=0) or on mismatch sample SAMPLE, with at most JOBS ngspice runs
+# at once, written to doc/tone/. signoff draws samples from 1 up, so SAMPLE=N runs samples 1 to N
+# one after another (SAMPLE=1 runs sample 2 too) and the page is made from sample N alone.
+CORNER ?= ss_1v08_m40c
+SAMPLE ?= 0
+JOBS ?= 8
+TONE_RUNS := build/tone/$(CORNER)$(if $(filter-out 0,$(SAMPLE)),_sample$(SAMPLE))
+TONE_SIM := signoff sim signoff/yucta.toml tone --corner $(CORNER)$(if $(filter-out 0,$(SAMPLE)), --samples $(if $(filter 1,$(SAMPLE)),2,$(SAMPLE))) --out $(TONE_RUNS) -j 1
+tone: cosim model layout
+	TONE_JOBS=$(JOBS) $(TONE_SIM)
+	$(PYTHON) benches/tone.py page --corner $(CORNER) --sample $(SAMPLE) --jobs $(JOBS) --runs $(TONE_RUNS) \
+		--signoff "$(TONE_SIM)" \
+		--design "commit $$(git rev-parse --short HEAD)$$(git status --porcelain -- benches measure model rtl circuits layout signoff | grep -q . && echo ' with uncommitted changes'), front end extracted"
 
 # the datasheet's plots from a sign-off run (RUNS) and the ramp sweep's page
 RUNS ?= build/signoff/yucta

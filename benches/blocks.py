@@ -58,9 +58,9 @@ def run(deck_name, folder, vdd=None, temp=None, minutes=15, started=None):
 
 def ramp_channels(folder, vref, vdd=None, temp=None, started=None):
     """The ramp bench: each channel's sampling terms, the feedthrough share, the bench's figures
-    and each channel's settled held value by level."""
+    and each channel's reads of every sample (measure.ramp.held_reads)."""
     values = run("ramp.sp", folder, vdd, temp, started=started)
     levels, slope = ramp.deck_parameters(folder / "run.sp")
     channels, share = ramp.channels_of(values, levels, slope, ramp.SAMPLES, stepped=True)
-    held = {name: ramp.settled_means(values, levels, name, share) for name in channels}
-    return channels, share, ramp.bench_figures(values, vref, levels, slope), held
+    reads = {name: ramp.held_reads(values, levels, slope, channels[name], name, share) for name in channels}
+    return channels, share, ramp.bench_figures(values, vref, levels, slope), reads

@@ -16,6 +16,7 @@ Yucta comparators: offset, pedestal, noise and decision time of both channels
 .param first = 0                    ; clock count at which channel A's first frame starts
 .param tread = 0.45n                ; after a clock edge, before any line moves
 .param tstop = {(first + 6*nsearch + 1)*tclk + tread}
+.param copies = 1                   ; small-signal copies, dropped before the transient
 
 * supplies and clock
 vdda_src vdda_s 0 {vdd}
@@ -38,12 +39,16 @@ rinn inn_s vinn 50
 * Sequencer lines, each the inverse of its signal. Each channel's frame is six counts: the
 * window opens three cycles before the sampling edge, as in the converter, and the strobe
 * follows the edge by half a cycle. Channel B's frames are three counts later.
+* Both windows stay open while the small-signal copies run, because .ac and .noise take no
+* .ic. With the switches off only leakage and the shunt set the top plates, and in some
+* mismatch draws their operating point then failed. In track the switches hold the plates at
+* vcm, where the .ic puts them for the transient.
 * A window opening disturbs the input pins for several nanoseconds in the extracted front
 * end, so no window opens within three cycles before either channel's sampling edge.
-vwin_a l_win_a 0 pulse({vdd} 0 {first*tclk + tctl} {tedge} {tedge} {3*tclk - tedge} {6*tclk} {nsearch})
+vwin_a l_win_a 0 pulse({vdd*(1 - copies)} 0 {first*tclk + tctl} {tedge} {tedge} {3*tclk - tedge} {6*tclk} {nsearch})
 vsel_a l_sel_a 0 pulse({vdd} 0 {(first + 2.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {6*tclk} {nsearch})
 vstrobe_a l_strobe_a 0 pulse({vdd} 0 {(first + 3.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {6*tclk} {nsearch})
-vwin_b l_win_b 0 pulse({vdd} 0 {(first + 3)*tclk + tctl} {tedge} {tedge} {3*tclk - tedge} {6*tclk} {nsearch})
+vwin_b l_win_b 0 pulse({vdd*(1 - copies)} 0 {(first + 3)*tclk + tctl} {tedge} {tedge} {3*tclk - tedge} {6*tclk} {nsearch})
 vsel_b l_sel_b 0 pulse({vdd} 0 {(first + 5.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {6*tclk} {nsearch})
 vstrobe_b l_strobe_b 0 pulse({vdd} 0 {(first + 6.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {6*tclk} {nsearch})
 
@@ -95,7 +100,6 @@ xcmp_b top_pb top_nb hold_b strobe_b outp_b outn_b vdda vssa comparator
 * devices are silent in a transient, so their noise is an estimate from .noise.
 * The copies and the kT/C circuit are dropped before the transient, where they would cost a
 * fifth of its time. They come last, so the other devices keep their mismatch draws.
-.param copies = 1
 .if (copies == 1)
 vlin lin 0 {vdd}
 vlinp_a linp_a 0 dc {vcm} ac 1

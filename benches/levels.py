@@ -1,10 +1,9 @@
 """levels bench: 16 DC levels inside +-0.72 V, each its own run of the whole converter.
 
 Each run lasts until channel B's first valid word; the first valid word of each channel
-is its code for that level. Each run has its own folder. At the typical corner, where
-model_agreement is judged, the real-number model converts the same levels on the block runs
-of that corner, and the largest difference of its codes from the transistors' is
-model_error_lsb. The other corners skip those block runs, which no row would read.
+is its code for that level. Each run has its own folder. The real-number model converts the
+same levels on the block runs of the same corner, and the largest difference of its codes from
+the transistors' is model_error_lsb.
 """
 
 import os
@@ -20,7 +19,6 @@ from measure import fit, words  # noqa: E402
 
 LEVELS = np.linspace(-0.70, 0.70, 16)
 STOP = 155e-9
-MODEL_CORNER = "tt_1v20_27c"
 
 # The levels run one after another, and two at a time only where whole.run_all finds cores
 # that signoff's pool leaves free.
@@ -61,8 +59,7 @@ def model_codes(top, blocks_run):
 def main():
     top, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
-    with_model = os.environ.get("SIGNOFF_CORNER") == MODEL_CORNER
-    blocks = model.block_jobs(search_too=False) if with_model else []
+    blocks = model.block_jobs(search_too=False)
     jobs = [("model", job) for job in blocks] + [("level", pair) for pair in enumerate(LEVELS)]
 
     def work(job, started):
@@ -79,10 +76,6 @@ def main():
     print(f"code_error_a_lsb = {errors[0]:.4f}")
     print(f"code_error_b_lsb = {errors[1]:.4f}")
     print(f"code_error_lsb = {max(errors):.4f}")
-
-    if not with_model:
-        print(whole.cpu_line())
-        return
 
     # the model on the same levels
     predicted = model_codes(top, blocks_run)

@@ -1,8 +1,9 @@
 """model bench: the block benches at this corner and mismatch draw, then the real-number model.
 
-The block runs give each channel's terms (ramp: the held value against the input and the
-conversion gain, delay against level, input-charge term, track bandwidth and feedthrough; dac:
-the plates' voltage against charge; comparators: offset and the .noise estimates). The offset search runs on the model once at 1.2 V and 27 C,
+The block runs give each channel's terms (ramp: the held charge against the input, counted in
+the array's own units, delay against level, input-charge term, track bandwidth and
+feedthrough; dac: the cube of the plates' voltage against charge; comparators: offset and the
+.noise estimates). The offset search runs on the model once at 1.2 V and 27 C,
 with that draw's comparators there, averaging 64 conversions a point, and its codes stay on the
 pins for the corner's own supply and temperature. Gain is not trimmed. The tone is coherent at
 -1 dBFS of the full scale that the ramp bench measures here.
@@ -35,6 +36,9 @@ SEED = 1
 # (an assumption, not a block run).
 CHARGE_RANGE = 0.1
 
+# the step of every split half C8 to C1 in units of the model's weights (bits 8 to 1)
+STEP_UNITS = 510
+
 
 class ModelError(RuntimeError):
     """The model could not run or gave no usable record."""
@@ -64,30 +68,52 @@ def charge_of(volts, linear, cubic):
     return charge
 
 
-def held_polynomial(held, linear, cubic):
-    """Coefficients h0 to h3 of the held value against the input, in volts of the plate map's
-    small-signal slope. A decision compares charges, so the ramp bench's settled reads, taken
-    with the tail on, go back through the plate map to the charge they hold."""
-    levels = np.array(sorted(held))
-    if len(levels) < 4:
-        raise ModelError("the held value's shape needs four levels at least")
-    charges = np.array([charge_of(held[level], linear, cubic) for level in levels])
-    # The reads near zero carry the preamplifier's input-charge step, which has a term of its
-    # own in the model, so the fit takes it apart instead of bending the cubic round it. The
-    # plate map is measured on one polarity, so an even part here would be the map's, not the
-    # switches': the fit keeps the odd terms and the offset.
-    basis = np.column_stack([np.ones(len(levels)), levels, levels ** 3, np.sign(levels)])
-    (offset, slope, third, _), *_ = np.linalg.lstsq(basis, charges, rcond=None)
-    coefficients = np.array([offset, slope, 0.0, third]) * linear
+def step_scale(inputs, late, step, ratio):
+    """The map's slope c1 at which V = c1 (Q + ratio Q^3) carries each sample's two reads 510
+    units apart, so that the held charge is counted in the array's own units."""
+    moved = np.sign(inputs) * STEP_UNITS
+    linear = np.median(np.abs(late - step)) / STEP_UNITS
+    for _ in range(50):
+        shape = np.array([charge_of(volts, linear, ratio * linear) for volts in late]) - moved
+        shape = shape + ratio * shape ** 3
+        updated = float(shape @ step / (shape @ shape))
+        if abs(updated - linear) < 1e-12 * linear:
+            return updated
+        linear = updated
+    raise ModelError("the map's slope from the array's step did not converge")
+
+
+def held_charge(inputs, late, step, linear, cubic):
+    """Each sample's held charge in units of its own array.
+
+    A decision compares the held charge with the array's where the plates cross zero, so each
+    sample takes whichever of its two reads lies nearer zero: before the step (the low level)
+    or after every split half has moved 510 units towards zero (the high level). The plate map
+    then works only over a small residue, and the array's own step sets the scale. The map's
+    cubic counts only at half scale, where both reads sit near 0.35 V."""
+    inputs, late, step = (np.asarray(value, float) for value in (inputs, late, step))
+    if not late.shape == step.shape == inputs.shape:
+        raise ModelError("every sample needs both reads")
+    nearer = np.where(np.abs(step) < np.abs(late), step, late)
+    moved = np.where(np.abs(step) < np.abs(late), np.sign(inputs) * STEP_UNITS, 0.0)
+    return np.array([charge_of(volts, linear, cubic) for volts in nearer]) + moved
+
+
+def held_polynomial(inputs, charges, linear):
+    """Coefficients h0 to h3 of the held charge against the input, in volts of the map's
+    small-signal slope. The late reads carry the preamplifier's input-charge step with the
+    residue's sign, which the model has as a term of its own, so the fit takes it apart."""
+    inputs = np.asarray(inputs, float)
+    basis = np.column_stack([inputs ** power for power in range(4)] + [np.sign(inputs)])
+    coefficients, *_ = np.linalg.lstsq(basis, np.asarray(charges, float) * linear, rcond=None)
     if not coefficients[1] > 0:
         raise ModelError(f"the held charge does not rise with the input (slope {coefficients[1]:.3g})")
-    return coefficients
+    return coefficients[:4]
 
 
-def channel_terms(name, channel, shape, linear, dac, comparators, bandwidth_mhz):
+def channel_terms(name, channel, shape, linear, comparators, bandwidth_mhz):
     """One channel's parameters from its block runs, named as in model/channel.sv."""
-    # Binary capacitance ratios: the large steps from rest read the ratios only through the
-    # plate map, and no run gave each bit's own mismatch (doc/failures.md).
+    # binary capacitance ratios: no run gave each bit's own mismatch (doc/failures.md)
     weights = [2.0 ** bit for bit in range(9)]
     offset = comparators[f"offset_{name}_mv"] * 1e-3
     terms = {f"held_{power}_v": value for power, value in enumerate(shape)}
@@ -108,23 +134,19 @@ def channel_terms(name, channel, shape, linear, dac, comparators, bandwidth_mhz)
 
 
 def parameters(path, ramp_run, dac, comparators):
-    """Both channels' parameters, written to path.
-
-    The plate map is the preamplifier's and the array's design, so both channels take the
-    mean of their two maps. Each channel's map also carries its big bits' own mismatch, which
-    would read as gain mismatch, so the channels' gains are set apart by the ratio of their
-    conversion gains that the ramp bench measures (sampling over the whole array's reach)."""
-    channels, share, figures, held = ramp_run
-    maps = [plate_map(dac, name) for name in ("a", "b")]
-    linear, cubic = (float(np.mean(values)) for values in zip(*maps))
-    shapes = {name: held_polynomial(held[name], linear, cubic) for name in ("a", "b")}
-    slope = np.mean([shape[1] for shape in shapes.values()])
-    gains = {name: channels[name].conversion_gain for name in ("a", "b")}
+    """Both channels' parameters, written to path. Each channel's held charge is counted in
+    its own array's units, so the channels' gain mismatch, sampling and DAC together, is the
+    ratio of their held charges' slopes. The dac bench gives only the map's cube against its
+    slope."""
+    channels, share, figures, reads = ramp_run
     terms = {"charge_range_v": CHARGE_RANGE, "feedthrough": share}
     for name in ("a", "b"):
-        scale = slope / shapes[name][1] * gains[name] / np.mean(list(gains.values()))
-        terms |= channel_terms(name, channels[name], shapes[name] * scale, linear, dac, comparators,
-                               figures[f"bandwidth_{name}_mhz"])
+        inputs, late, step = reads[name]
+        linear, cubic = plate_map(dac, name)
+        ratio = cubic / linear
+        linear = step_scale(inputs, late, step, ratio)
+        shape = held_polynomial(inputs, held_charge(inputs, late, step, linear, ratio * linear), linear)
+        terms |= channel_terms(name, channels[name], shape, linear, comparators, figures[f"bandwidth_{name}_mhz"])
     path.write_text("".join(f"{key} {value:.9e}\n" for key, value in terms.items()))
     return terms
 
@@ -219,7 +241,6 @@ def main():
     result = sndr.analyse(record, CYCLES)
 
     # parameters that set the spurs, for the reader
-    channels = ramp_run[0]
     code_lsb = 2 * fullscale / 1024
     print(f"tone: {frequency / 1e6:.4f} MHz, {amplitude:.4f} V peak, full scale +-{fullscale:.4f} V")
     print(f"sndr_db = {result.sndr_db:.3f}")
@@ -228,8 +249,11 @@ def main():
         # a bin can be exactly empty in a record of identical channels
         print(f"{name} = {value:.2f}" if math.isfinite(value) else f"{name}: the bin holds no power")
     print(f"offset_residual_lsb = {residual:.4f}")
-    print(f"skew_ps = {abs(channels['b'].delay - channels['a'].delay) * 1e12:.3f}")
-    print(f"gain_mismatch_pct = {abs(channels['a'].conversion_gain / channels['b'].conversion_gain - 1) * 100:.4f}")
+    # the ramp run's matching figures, as the ramp bench's rows read them
+    figures = ramp_run[2]
+    print(f"skew_ps = {figures['skew_ps']:.4f}")
+    print(f"gain_mismatch_pct = {figures['gain_mismatch_pct']:.5f}")
+    print(f"held_gain_mismatch_pct = {abs(terms['a_held_1_v'] / terms['a_weight_v_0'] / (terms['b_held_1_v'] / terms['b_weight_v_0']) - 1) * 100:.5f}")
     # noise terms, estimates from .noise
     noise = max(terms["a_comparator_noise_v"], terms["b_comparator_noise_v"])
     print(f"comparator_noise_estimate_lsb = {noise / code_lsb:.4f}")

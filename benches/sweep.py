@@ -38,8 +38,8 @@ BENCHES = {
     ),
     "model": (
         "Model SNDR over mismatch",
-        ["The model bench (`benches/model.py`) runs the ramp, dac and comparators benches on each",
-         "draw, searches and trims the offset on the real-number model at 1.2 V and 27 C, and converts",
+        ["The model bench (`benches/model.py`) runs the ramp and comparators benches on each draw,",
+         "searches and trims the offset on the real-number model at 1.2 V and 27 C, and converts",
          "a coherent -1 dBFS tone of 1213 cycles in 4096 words (5.92 MHz) with gain untrimmed. Its",
          "comparator and kT/C noise are estimates from .noise."],
         [("sndr_db", "dB"), ("spur_nyquist_dbc", "dBc"), ("spur_image_dbc", "dBc"), ("offset_residual_lsb", "LSB")],

@@ -100,17 +100,20 @@ def track_constant(tracks, inputs, slopes):
     return float(tau)
 
 
-def settled_means(values, levels, name, share):
-    """{level: mean of the rising and falling sample} of a channel's settled reads, corrected
-    for the input that reached them through the off switches (share, as channels_of finds it)."""
-    means = {}
-    for index, (level, _) in enumerate(SAMPLES):
+def held_reads(values, levels, slope, channel, name, share):
+    """(input, late, step) of each of a channel's samples: the input at its sampling instant,
+    and the plates before and after the whole array's step, less the input that reached them
+    through the off switches since the instant (share, as channels_of finds it)."""
+    reads = []
+    for index, (level, direction) in enumerate(SAMPLES):
+        nominal = levels[level]
         try:
-            late, moved = values[f"late_{name}{index}"], values[f"in_late_{name}{index}"]
+            late = values[f"late_{name}{index}"] - share * (values[f"in_late_{name}{index}"] - nominal)
+            step = values[f"step_{name}{index}"] - share * (values[f"in_step_{name}{index}"] - nominal)
         except KeyError as missing:
             raise ValueError(f"the log has no {missing}") from None
-        means.setdefault(levels[level], []).append(late - share * (moved - levels[level]))
-    return {level: float(np.mean(pair)) for level, pair in means.items()}
+        reads.append((nominal + direction * slope * channel.delays[nominal], late, step))
+    return tuple(np.array(column) for column in zip(*reads))
 
 
 def skew(first, second):
@@ -212,6 +215,19 @@ def channels_of(values, levels, slope, samples, stepped):
     return channels, share
 
 
+def bottom_lags(values, name):
+    """Input less the boot capacitor's bottom plate at each of a channel's sampling edges, V:
+    of its two switches the one further from its input, with its sign."""
+    lags = []
+    for index in range(len(SAMPLES)):
+        try:
+            sides = [values[f"input_{side}{name}{index}"] - values[f"bottom_{side}{name}{index}"] for side in "pn"]
+        except KeyError as missing:
+            raise ValueError(f"the log has no {missing}") from None
+        lags.append(max(sides, key=abs))
+    return lags
+
+
 def timing_figures(channels):
     """Skew and delays, printed by the ramp bench and the front end's own bench."""
     first, second = channels["a"], channels["b"]
@@ -235,7 +251,8 @@ def front_figures(values, levels, slope):
 
 
 def bench_figures(values, vref, levels, slope):
-    """Skew, delay spread, gain mismatch, stress and full scale from the ramp bench's measures."""
+    """Skew, delay spread, gain mismatch, stress, full scale and the bottom plates' lag from the
+    ramp bench's measures."""
     channels, coupling = channels_of(values, levels, slope, SAMPLES, stepped=True)
     stress = [value for name, value in values.items() if name.startswith("stress_")]
     junction = [value for name, value in values.items() if name.startswith("junction_")]
@@ -260,6 +277,11 @@ def bench_figures(values, vref, levels, slope):
         tau = track_constant(tracks, inputs, [slope * direction for _, direction in SAMPLES])
         figures[f"bandwidth_{name}_mhz"] = 1 / (2 * np.pi * tau) / 1e6
     figures["feedthrough_ppm"] = coupling * 1e6
+    for name in channels:
+        lags = bottom_lags(values, name)
+        for index, lag in enumerate(lags):
+            figures[f"bottom_lag_{name}{index}_mv"] = lag * 1e3
+        figures[f"bottom_lag_{name}_mv"] = max(lags, key=abs) * 1e3
     # full scale at the input: the DAC's reach over the sampling gain
     figures["input_fullscale_v"] = min(full_scale(channel, vref)[0] / channel.gain for channel in channels.values())
     return figures

@@ -121,6 +121,9 @@ def logged(delays, coupling=0.0, reach=0.75):
             values[f"held_{name}{index}"] = first
             values[f"late_{name}{index}"] = value + settling + coupling * (late - level)
             values[f"step_{name}{index}"] = value + settling - np.sign(value) * reach + coupling * (following - level)
+            values[f"input_p{name}{index}"], values[f"input_n{name}{index}"] = 0.65 + level / 2, 0.65 - level / 2
+            values[f"bottom_p{name}{index}"] = values[f"input_p{name}{index}"] - 0.01
+            values[f"bottom_n{name}{index}"] = values[f"input_n{name}{index}"] - 0.02 * sign
     return values
 
 
@@ -198,3 +201,69 @@ def test_ramp_deck_saves_every_node_it_reads():
     read = [line for line in deck.splitlines() if line.startswith((".meas", "let "))]
     needed = set(re.findall(r"v\(([^()]+)\)", "\n".join(read)))
     assert needed and needed <= saved
+
+
+def test_bottom_lag_keeps_the_larger_side_and_its_sign():
+    values = logged((0.0, 10e-12))
+    values["bottom_pa4"] = values["input_pa4"] - 0.097
+    values["bottom_nb7"] = values["input_nb7"] + 0.031
+    figures = ramp.bench_figures(values, VREF, LEVELS, SLOPE)
+    assert figures["bottom_lag_a_mv"] == pytest.approx(97, rel=1e-9)
+    assert figures["bottom_lag_a4_mv"] == pytest.approx(97, rel=1e-9)
+    assert figures["bottom_lag_a0_mv"] == pytest.approx(20, rel=1e-9)
+    assert figures["bottom_lag_b_mv"] == pytest.approx(-31, rel=1e-9)
+    del values["bottom_nb7"]
+    with pytest.raises(ValueError, match="bottom_nb7"):
+        ramp.bench_figures(values, VREF, LEVELS, SLOPE)
+
+
+def deck_timing():
+    """Sampling edges, windows and DAC moves of the ramp bench, in seconds."""
+    deck = (Path(__file__).resolve().parent.parent / "benches/ramp.sp").read_text()
+    names = {"tclk": 1 / 240e6, "tctl": 0.5e-9, "edge": 25e-12, "vdd": 1.2}
+
+    def value(token):
+        text = re.sub(r"(\d)([pn])\b", lambda found: f"{found[1]}e{'-12' if found[2] == 'p' else '-9'}", token.strip("{}"))
+        return eval(text, {}, names)
+
+    edges = [value(expression) for expression in re.findall(r"(?m)^\.param e\d+ = (\{[^}]*\})", deck)]
+    pulses = {}
+    for name, body in re.findall(r"(?m)^v(\w+) \S+ 0 pulse\((.*)\)$", deck):
+        _, _, delay, rise, _, width, period = (value(token) for token in re.findall(r"\{[^}]*\}|\S+", body))
+        starts = np.arange(delay, edges[-1] + 4 / 240e6, period)
+        pulses[name] = [(start, start + rise + width) for start in starts]
+    return edges, pulses
+
+
+def test_ramp_deck_tracks_and_steps_as_the_converter():
+    tclk, tctl = 1 / 240e6, 0.5e-9
+    edges, pulses = deck_timing()
+    assert len(edges) == 2 * len(ramp.SAMPLES)
+    own = {"a": edges[0::2], "b": edges[1::2]}
+    for name, other in (("a", "b"), ("b", "a")):
+        windows = pulses[f"win_{name}"][:len(own[name])]
+        for edge, (opening, closing) in zip(own[name], windows):
+            # three cycles of track, closing a control delay after the sampling edge
+            assert closing - opening == pytest.approx(3 * tclk, abs=60e-12)
+            assert closing == pytest.approx(edge + tctl, abs=60e-12)
+        for edge in own[other]:
+            assert not any(opening < edge < closing for opening, closing in pulses[f"win_{name}"])
+            # no DAC line of this channel moves in the cycle before the other channel's edge,
+            # but for the converter's own move at its start
+            moves = [time for line in ("dn", "up") for pulse in pulses[f"{line}_{name}"] for time in pulse]
+            assert not any(edge - tclk + tctl + 0.1e-9 < time < edge for time in moves)
+
+
+def test_held_reads_take_the_feedthrough_off_and_the_delay_into_the_input():
+    levels = {"hi": 0.68, "-hi": -0.68, "mid": 0.34, "-mid": -0.34, "lo": 0.02, "-lo": -0.02}
+    channel = ramp.Channel(1.0, 0.0, 0.0, {level: 2e-12 for level in levels.values()}, 0.75)
+    values = {}
+    for index, (level, _) in enumerate(ramp.SAMPLES):
+        values |= {f"late_a{index}": 0.5, f"in_late_a{index}": levels[level] + 0.1,
+                   f"step_a{index}": -0.2, f"in_step_a{index}": levels[level] - 0.1}
+    inputs, late, step = ramp.held_reads(values, levels, 0.05e9, channel, "a", 1e-3)
+    assert inputs[0] == pytest.approx(0.68 + 0.05e9 * 2e-12) and inputs[1] == pytest.approx(-0.68 - 0.05e9 * 2e-12)
+    assert late == pytest.approx(np.full(12, 0.5 - 1e-4)) and step == pytest.approx(np.full(12, -0.2 + 1e-4))
+    del values["step_a3"]
+    with pytest.raises(ValueError, match="step_a3"):
+        ramp.held_reads(values, levels, 0.05e9, channel, "a", 1e-3)

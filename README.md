@@ -54,7 +54,7 @@ The tests (the measurements' and benches' unit tests, then sign-off of every con
 
 Both need `signoff`, the project's sign-off command, which is installed on the project's machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which CI prints. They also need ngspice 45 with its Verilator co-simulation (`vlnggen`), Verilator 5, Icarus Verilog, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME`, and Python 3 with numpy, scipy and pytest (`.ci/run` installs the Python packages, and Icarus where it is missing). The datasheet's plots need matplotlib (`make plots`).
 
-Longer runs are make targets outside CI, each recorded under `doc/` with the command that made it: `make sweep-model` (the model's SNDR over 30 mismatch samples at the worst corner and the spectrum of its worst sample), `make sweep-ramp`, `make sweep-comparator`, `make crossed` and `make flow`.
+Longer runs are make targets outside CI, each recorded under `doc/` with the command that made it: `make tone CORNER=... SAMPLE=...` (the whole converter on transistors and the model on the same 64 instants of a coherent tone, `doc/tone/`), `make sweep-model` (the model's SNDR over 30 mismatch samples at the worst corner and the spectrum of its worst sample), `make sweep-ramp` and `make sweep-ramp-ss` (tt and ss), `make sweep-comparator`, `make crossed` and `make flow`.
 
 ## Simulation time
 

@@ -101,17 +101,28 @@ SNDR comes from a real-number SystemVerilog model of both channels (`model/`) ar
 |---|---|---|
 | sampling instant | t = t_edge + delay(v), linear between six levels | ramp: delay_a_m680_ps ... delay_b_p680_ps |
 | sampling bandwidth | amplitude x 1/sqrt(1 + (f/f3dB)^2); its phase is in the delay | ramp: bandwidth_a_mhz, bandwidth_b_mhz |
-| held value (charge injection, gain, pedestal, switch nonlinearity) | held = h0 + h1 v + h3 v^3, fitted with a step s x sign(v) to the charge that the settled reads at six levels hold, found through the plate map; the step is the input-charge term below, and an even part is left out because the plate map is measured on one polarity | ramp: late_a0 ... late_b11; dac: the plate map |
-| plate map | V = c1 Q + c3 Q^3, the plates' voltage after a charge of Q unit capacitors, tail on; the model works in volts of c1 | dac: weight_a_0 ... weight_a_8 and fullscale_a_v (steps from rest), the same for b |
+| held value (charge injection, gain, pedestal, switch nonlinearity) | held = h0 + h1 v + h2 v^2 + h3 v^3, fitted with a step s x sign(v) to the charge of each of the twelve samples, counted in the channel's own array units; the step is the input-charge term below | ramp: late_a0 ... late_b11 and step_a0 ... step_b11 |
+| plate map | V = c1 (Q + r Q^3), the plates' voltage for a charge of Q units with the tail on; c1 is the value at which each sample's reads before and after the array's step lie 510 units apart, r comes from the dac bench's steps from rest; the model works in volts of c1 | ramp: late and step reads; dac: weight_a_0 ... weight_a_8 and fullscale_a_v, the same for b |
 | kT/C | Gaussian, sigma from .noise (an estimate) | comparators: ktc_uv |
-| DAC | plates = held + the moved bits' weights, c1 x 2^k; each bit's own mismatch is not in the model (see below) | dac: the plate map's slope c1 |
+| DAC | plates = held + the moved bits' weights, c1 x 2^k; each bit's own mismatch is not in the model (see below) | ramp: the plate map's slope c1 |
 | feedthrough | plates += share x (input at the strobe - input at the sampling instant) | ramp: feedthrough_ppm |
 | comparator | decides on plates - threshold + noise; threshold = held(offset) | comparators: offset_a_mv, offset_b_mv, noise_a_uv, noise_b_uv (noise an estimate from .noise) |
 | preamplifier input charge (review finding R5) | plates += charge x tanh(plates/0.1 V) | ramp: charge_a_mv, charge_b_mv |
 
-A decision compares charges: the comparator flips where the plates' difference crosses zero, whatever the preamplifier's input capacitance does on the way. The plates' voltage, though, is not linear in their charge once the preamplifier's tail is on, because the pair's input capacitance falls as the residue drives it off balance (a step of C8 from rest reads 254.2 units and the bits below it 250.4; dac bench at tt_1v20_27c, schematic with the front end extracted, `signoff sim` while designing). So the model works in charge, expressed in volts of the map's small-signal slope: the ramp bench's settled reads go back through the plate map, and the DAC's weights are binary in charge. Both channels take the mean of their two plate maps, and their gains are set apart by the ratio of conversion gains that the ramp bench measures (sampling over the whole array's reach), so the channels' gain mismatch is the ramp bench's. At tt_1v20_27c the charge slope found this way is 667.3 units per volt (model bench's block runs, `signoff sim` while designing, front end extracted), where the transistor levels give 667.35 codes per volt (levels, CI run of bc6afae, extracted front end).
+A decision compares charges: the comparator flips where the plates' difference crosses zero, whatever the preamplifier's input capacitance does on the way. The plates' voltage, though, is not linear in their charge once the preamplifier's tail is on, because the pair's input capacitance falls as the residue drives it off balance (a step of C8 from rest reads 254.2 units and the bits below it 250.4; dac bench at tt_1v20_27c, schematic with the front end extracted, `signoff sim` while designing). So the model works in charge, and it takes each sample's charge from the read that lies nearer zero: the plates before the array's step at the low level (+-0.02 V), and after every split half has moved 510 units towards zero at the high level (+-0.68 V), where the residue is about 0.08 V. Only at half scale do both reads lie near 0.35 V, and there the map's cube counts. The map's slope is set so that each sample's two reads lie 510 units apart, so each channel counts its charge in its own array's units, as its codes do, and the channels' gain mismatch is the ratio of their held charges' slopes. The model's codes on the 16 levels lie within 1, 2 and 1 LSB of the transistors' at tt, ss and ff, and a cubic fitted to the 32 transistor codes of each corner gives a third order of -0.0024, -0.0002 and +0.0006 of the slope (each +-0.0013), where the model's is +0.0004, -0.0016 and +0.0009 (block runs by hand on the revised ramp bench, extracted front end; transistor levels from the CI run of 75b7c73). The attempts that led here are in `doc/failures.md` (Real-number model).
 
 The model bench runs the ramp, dac and comparators benches, writes the parameters, searches the offset on the model at 1.2 V and 27 C with that draw's comparators there (64 conversions a search point, because the model carries noise), keeps the codes for the corner's own supply and temperature, and converts a coherent tone of 1213 cycles in 4096 words (5.923 MHz) at -1 dBFS. The model leaves out each bit's own capacitor mismatch, the DAC's differential nonlinearity (the design review's estimate is 0.2 LSB sigma at mid-scale). A small-signal run of the array gives the ratios exactly, but its operating point did not converge in 15 minutes in a mismatch sample, and small transient steps read them only to 0.1 to 1%. The preamplifier's input range in the charge term (0.1 V) is an assumption, not a block run; with the pair's charge following the residue, the term moves no decision's sign, as the tail that stays off during track intends.
+
+The model is held to the transistors on the same sampling instants by `make tone` (`benches/tone.py`): the whole converter converts a coherent tone of 19 cycles in 64 words (5.94 MHz, -1 dBFS) in eight runs of ten words from reset, each dropping its first two words, and the model converts the same instants from the block runs of that corner and draw with its noise terms at zero, as no transient carries noise. The pages in `doc/tone/` give both records word by word. Both sides leave the offset pins at 0, so in a mismatch sample the channels' offset difference stands at fs/2, where the tester's trim would take it out; the table gives that sample's SNDR without the fs/2 bin. Untrimmed, sample 2 reads 47.19 dB on transistors and 56.06 dB on the model, because the transistors' channels lie 2.7 LSB apart and the model's 0.7 LSB, so the model's untrimmed offset is not the transistors'. Its SNDR rows trim the model's own offset, and the trim bench finds the transistors'. The runs were made on the circuits and benches of the commit that follows 75b7c73 (the pages say "75b7c73 with uncommitted changes"), front end extracted.
+
+| corner, draw | SNDR on transistors | SNDR on the model | third harmonic, transistors / model | page |
+|---|---|---|---|---|
+| tt_1v20_27c, no mismatch | 57.75 dB | 59.78 dB (+2.03) | -66.1 / -77.8 dBc | `doc/tone/tt_1v20_27c.md` |
+| ss_1v08_m40c, no mismatch | 57.91 dB | 61.18 dB (+3.27) | -65.2 / -84.9 dBc | `doc/tone/ss_1v08_m40c.md` |
+| ff_1v32_105c, no mismatch | 60.37 dB | 60.95 dB (+0.58) | -84.9 / -72.2 dBc | `doc/tone/ff_1v32_105c.md` |
+| ss_1v08_m40c, mismatch sample 2, fs/2 left out | 59.78 dB | 58.44 dB (-1.34) | -75.8 / -66.1 dBc | `doc/tone/ss_1v08_m40c_sample2.md` |
+
+The model holds the transistors within 1 dB at ff only. At tt and at ss without mismatch the transistors show a third harmonic near -65 dBc that the model does not, in phase with an expansive static cube, while at ff and in the ss mismatch sample their third harmonic lies below the model's. At tt on a tone of 3 cycles in 64 words (0.94 MHz; a copy of the bench with only the cycle count changed, run by hand) the transistors' third harmonic falls to -77.1 dBc and the model reads -76.5 dBc, so the static shape agrees and the difference grows with the input's rate of change. Two mechanisms would do that, and neither is measured yet: a held value that depends on the input's slope at the sampling instant (the ramp bench samples every level at one slope magnitude, so its held shape carries that slope as a constant), and one that depends on the channel's previous sample through the bottom-plate follower, which trails the input by 15 to 19.5 mV at the ramp bench's edges and settles for only about four time constants in a track. Until the model has such a term, its SNDR can read 2 to 3 dB above the transistors' (listed in `signoff/pending`).
 
 ![The model's spectrum at the worst corner and sample](model_spectrum.png)
 
@@ -168,9 +179,9 @@ Every bench is a plain ngspice deck or a Python command that writes its own deck
 |---|---|---|
 | convert | the whole converter with the sequencer on a slow ramp inside +-0.70 V, eight valid words (460 ns) | fit_error_lsb, stream_errors, power_mw |
 | levels | 16 DC levels from -0.70 to +0.70 V, each its own run of the whole converter to channel B's first word (155 ns); then the model, from the ramp, dac and comparators benches at the same corner, on the same levels | code_error_lsb, model_error_lsb |
-| ramp | both channels' front ends, DACs, drivers and comparators sampling a piecewise ramp at six levels on both slopes, each sample followed by a step of every split half (217 ns) | skew_ps, delay_spread_ps, gain_mismatch_pct, stress_v, forward_v, fullscale_v, cp_share, each channel's gain, delays and bandwidth |
+| ramp | both channels' front ends, DACs, drivers and comparators sampling a piecewise ramp at six levels on both slopes, each tracked for 12.5 ns and followed by a step of every split half (309 ns) | skew_ps, delay_spread_ps, gain_mismatch_pct, stress_v, forward_v, fullscale_v, cp_share, each channel's gain, delays, bandwidth and bottom-plate lag |
 | trim | the tester's offset search on the whole converter in one continuous ngspice session, then the trimmed offset where supply or temperature differ from the search's | offset_lsb |
-| model | the ramp, dac and comparators benches at the row's corner and draw, then the model with the offset search and a coherent tone | sndr_db, spur_nyquist_dbc, spur_image_dbc, offset_residual_lsb, the noise estimates |
+| model | the ramp, dac and comparators benches at the row's corner and draw, then the model with the offset search and a coherent tone | sndr_db, spur_nyquist_dbc, spur_image_dbc, offset_residual_lsb, the ramp run's skew_ps and gain_mismatch_pct, the noise estimates |
 | model_typical | the same at the typical corner without mismatch, for the planted boot-capacitor fault | sndr_db |
 | sequencer | the self-checking testbench around the model in Verilator (2400 words, four offset settings, resets in mid-conversion) and the reset test in Icarus | failures, words_checked, unknown_outputs |
 | flow | the stock OpenROAD flow of the sequencer, sg13g2_stdcell, 240 MHz, slow and fast Liberty with a 5% derate | violations, setup_slack_ns, hold_slack_ns |
@@ -180,7 +191,7 @@ Every bench is a plain ngspice deck or a Python command that writes its own deck
 
 The convert bench judges each word against lines fitted to the other seven words, with one slope for both channels and an intercept per channel, so that one wrong word shows its whole error. The levels bench fits a line to each channel's 16 codes, and the first valid word of each channel is its code for a level.
 
-The ramp bench samples every four cycles on each channel, channel A on edges 4, 8, ... 48 and channel B two cycles later. At each edge the input passes a known level (+-0.68 V, +-0.34 V and +-0.02 V) on a slope of +-0.05 V/ns that starts 3.5 ns before the edge, and each level is sampled once rising and once falling. The difference of a level's two held values gives that channel's sampling delay at that level, skew is the largest difference of the two channels' delays over the levels, and the delay spread is the largest minus the smallest delay of a channel. The means of the pairs give each channel's gain, offset and the charge that the preamplifier's input pair holds while the held residue drives it one way. One cycle after each hold every split half moves towards zero, and the channel's gain over that step is its conversion gain, so gain mismatch covers sampling and the whole array together. Half a nanosecond before each edge the plates trail the moving input by the slope times the track's time constant, which gives the sampling bandwidth. After the transient the control block takes the largest voltage across every device of the four switches from the saved node voltages (`benches/make_stress.py` writes those lines from the switch's netlist).
+The ramp bench samples on the converter's own timing. Each channel tracks for three cycles (12.5 ns) before each of its sampling edges and samples every six cycles, channel A on edges 3, 9, ... 69 and channel B three cycles later, so that neither channel tracks while the other samples. At each edge the input passes a known level (+-0.68 V, +-0.34 V and +-0.02 V) on a slope of +-0.05 V/ns that starts 3.5 ns before the edge, and each level is sampled once rising and once falling. The difference of a level's two held values gives that channel's sampling delay at that level, skew is the largest difference of the two channels' delays over the levels, and the delay spread is the largest minus the smallest delay of a channel. The means of the pairs give each channel's gain, offset and the charge that the preamplifier's input pair holds while the held residue drives it one way. One cycle after each hold every split half moves towards zero and is read a cycle later, and the channel's gain over that step is its conversion gain, so gain mismatch covers sampling and the whole array together. No DAC line moves within a cycle before the other channel's edge. Half a nanosecond before each edge the plates trail the moving input by the slope times the track's time constant, which gives the sampling bandwidth, and at each edge the bench prints how far each switch's bottom plate lies from the input (`bottom_lag_a_mv`, `bottom_lag_b_mv`, the largest of each channel). After the transient the control block takes the largest voltage across every device of the four switches from the saved node voltages (`benches/make_stress.py` writes those lines from the switch's netlist).
 
 The trim bench follows the tester. It searches once at 1.2 V and 27 C on the corner's process and mismatch sample, and where the corner's supply or temperature differ, a confirming session with the codes on the offset pins repeats the search there. In each mismatch sample the trimmed offset is also found at 1.08 V, -40 C and at 1.32 V, 105 C, and offset_lsb is the worst of the sessions. A command bench (levels, trim, model) runs its ngspice processes one after another, and adds up to two beside them only where at least two cores hold no ngspice process and one of its own runs has ended (`benches/whole.py`).
 
@@ -190,8 +201,8 @@ The sequencer's testbench (`tb/sequencer_tb.sv`) queues, at each sampling edge, 
 
 These stand in `signoff/pending`, which CI prints, each with its reason.
 
-- The model's SNDR misses 53 dB at the slow corner in all four mismatch samples (49.98 to 51.27 dB). The switches' third order (HD3 of -51 to -54 dBc) and the channels' gain difference there (0.10 to 0.28% in the ramp bench) set it. The model's third order at ss is larger than channel B's transistor levels show, so the figure may be pessimistic, but the gain difference is measured on transistors.
-- The switches' device stress at 1.32 V (1.421 V) and a forward junction bias of up to 0.23 V.
+- The model reads 2 to 3 dB more SNDR than the whole converter on transistors on the same instants of a 5.94 MHz tone, because the transistors' third harmonic near -65 dBc is dynamic and not in the model (see Dynamic range). Before the model took its held charge in the comparator's state and the ramp bench tracked as the converter does, it read 49.98 to 51.27 dB at ss, and this datasheet put that loss on the switches' third order; neither the transistor levels nor the transistor tone at ss show that static third order.
+- The switches' device stress at 1.32 V and a forward junction bias of up to 0.24 V.
 - The routed sequencer's outputs leave about 1 ns after the clock edge at the slow Liberty corner, against the 0.5 ns budget (setup slack -0.543 ns). A strobe formed from the clock in the analog domain, as the sampling edge is, would leave the sequencer half a cycle.
-- The model leaves out each bit's own capacitor mismatch, and one model run at tt (sample 4) gave no value because its comparators bench found no operating point.
+- The model leaves out each bit's own capacitor mismatch, and its map's cube takes each draw's bit mismatch from the dac bench.
 - About 1.4e-3 of the input reaches the held plates through the off switches; the model carries it, and the cancelling dummy switches are not built.

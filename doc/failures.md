@@ -423,6 +423,67 @@ offset, slope, cube and a step at zero (the input-charge term, carried apart), a
 part is left out. On the saved block runs: tt 58.5 dB and codes within 2 LSB of the
 transistor levels, ss 53.0 dB (HD3 -54 dBc) and within 3 LSB, fault 34.8 dB.
 
+**The held charge in the comparator's state.** The fourth fit still went through a map from
+steps from rest, and at ss_1v08_m40c it turned the ramp bench's nearly linear reads into a
+compressive charge (HD3 -54 dBc) that the whole converter on a tone does not show. Fifth
+attempt: the ramp bench reads each hold twice, before and after every split half moves
+towards zero, so both reads lie on one map of the plates' voltage against charge, 510 units
+apart. A least-squares fit gives the map (linear, square and cube) and the twelve held
+charges together, and the model's weights take the map's linear term. The dac bench is no
+longer needed by the model. Tried on the block runs of the CI run of 75b7c73 (ramp at each
+corner without mismatch, comparators at tt from the levels bench and at ss and ff by hand):
+the codes on the 16 levels lie within 2 LSB of the transistor levels at tt and 1 LSB at ff,
+but 4 LSB at ss, and the model's noiseless SNDR reads 57.8 dB at tt (HD3 -63 dBc), 52.7 dB at
+ss and 58.9 dB at ff. Cause at ss: the ramp bench's late reads at +0.68 V lie 4.7 mV further
+from zero than those at -0.68 V in both channels (0.4 mV at 0.34 V), which the fit carries as
+an even term (HD2 -54 dBc); the transistor levels at ss are symmetric to 1 LSB. The ramp
+bench tracks 6.3 ns and the bottom plate still trails the input at its sampling edges, so
+its hold at the high level is not the converter's.
+
+Sixth attempt: the same fit on the ramp bench revised to track for the converter's 12.5 ns
+(by hand at the three corners, front end extracted). The even term at ss fell to 5e-5 of
+the slope and the codes came within 1, 2 and 1 LSB (tt, ss, ff), but the held charge's cube
+came out expansive, +0.0061, +0.0065 and +0.0022 of the slope per V^2, where a cubic fit
+to the 32 transistor level codes of each corner gives -0.0024, -0.0002 and +0.0006 (each
++-0.0013), and the model's noiseless SNDR read 57.5 dB at tt and ss (HD3 -62 dBc). Cause:
+the map's cube and the charges' cube trade against each other in the fit, because the two
+reads of a level always lie the same 510 units apart, so the fit leaves the map too linear
+(its cube a quarter of the dac bench's at ss).
+
+Seventh attempt: each sample takes the read that lies nearer zero, the late read at the low
+level and the stepped read (510 units added back) at the high level, through the dac
+bench's map. The map then matters only over a small residue, except at half scale, where
+both reads lie near 0.35 V. On the revised ramp bench (same runs): cube -0.0008, -0.0025
+and +0.0027 of the slope, codes within 1, 2 and 1 LSB of the transistor levels, and
+noiseless SNDR 59.1, 59.2 and 58.7 dB. In the four mismatch samples at ss (model bench by
+hand, `signoff sim ... model --corner ss_1v08_m40c --samples 4`), though, sample 2 read
+52.1 dB with 0.48% gain mismatch between the held charges, where its ramp run reads 0.016%.
+Cause: the map's slope comes from the dac bench's steps of single bits from rest, fitted
+against binary units, so a draw whose C8 lies 0.5% low moves the slope, and with it the
+half-scale charges, by about as much.
+
+Eighth attempt, kept: the map's slope is taken from the array's own step instead, the value
+at which each sample's two reads lie 510 units apart on the map, with the dac bench giving
+only the cube's ratio to the slope. Both channels then count their charge in their own
+units as the converter does. On the same runs: cube +0.0004, -0.0016 and +0.0009 of the
+slope (channel A; tt, ss, ff), held-charge gain mismatch 0.003 to 0.19% in the ss samples,
+and the model bench's SNDR on the saved ss runs 58.4, 55.0, 58.5 and 58.4 dB (sample 2 set
+by the offset left after the trim, fs/2 at -58.8 dBc). The dac bench's ratio still carries
+a draw's bit mismatch (sample 2 channel A: cube -0.0065).
+
+**The planted boot-capacitor fault and the model.** With the ramp bench on the converter's
+timing and the held charge as above, the fault (boot capacitor ten times too small, on a
+patched copy, by hand at tt) read 57.7 dB on model_typical against 58.6 dB without it, so
+sndr_typical no longer caught it. The faulted ramp bench reads a track bandwidth of 740
+against 1,930 MHz, 58 ps of delay spread and 15.9 ps of skew, while its held values stay on
+their line, because 12.5 ns of track give the slower switch time to settle. The whole
+converter on the tone (`make tone` on the patched copy) read 58.84 dB against 57.75 dB
+without the fault, with its third harmonic at -66.9 against -66.1 dBc, while the model on
+the same instants read 56.28 dB (third harmonic -60.7 dBc from the delay spread). So on
+transistors the fault costs nothing on this tone, and the model overstates what the ramp
+bench's delay spread does to it. The fault is now judged by the delay_spread row (20 ps),
+which it fails by a factor of three; sndr_typical stays as a row.
+
 ## Block benches of the model
 
 **Comparators bench without an operating point.** The first deck, both channels behind the
@@ -455,8 +516,36 @@ differential nonlinearity from unit mismatch is left out of it and listed in
 found no operating point in mismatch sample 4 at tt_1v20_27c ("Transient op failed, timestep
 too small"), so that model run gave no SNDR; the other 11 draws and the nominal corners
 converged. The 30-sample sweep at ss (`make sweep-model`) lost 6 draws the same way, each in
-the run at the search's 1.2 V and 27 C. Cause not found; its small-signal copies and its
-transient start from the same failed point. Not fixed, listed in `signoff/pending`.
+the run at the search's 1.2 V and 27 C. Cause: not the transient, whose operating point converged in
+every one of these draws, but the ac and noise runs before it, which ngspice starts from an
+operating point without the transient's `.ic`. The bench sits in hold there, so the top
+plates are set only by leakage and rshunt, and Newton, gmin and source stepping all ended
+in NaN ('timestep too small, trouble with node vdda', about 140 s each), so those draws had
+no noise figures. A `.nodeset` on the plates and the SR outputs with the bench still in hold
+did not help (ngspice drops nodesets once it starts gmin stepping). Fix: both windows stay
+open while the small-signal copies run, so the switches drive the plates to the common mode
+at that operating point, and the transient after `alterparam copies = 0` starts in hold as
+before. Every figure of the draws that converged before is unchanged to the last printed
+digit (tt, ss and ff without mismatch, tt samples 1 to 3), and tt samples 1 to 8 and the six
+ss draws at 1.2 V and 27 C now converge (`signoff sim ... comparators`, and those six decks
+assembled as the model bench assembles them).
+
+**The ramp bench sampled in a state the converter never has.** It tracked about 6.3 ns where
+the converter tracks 12.5 ns, and left each switch's bottom plate 24 to 95 mV off the input
+at its sampling edges at ss_1v08_m40c (20 to 60 mV at tt, 33 to 104 mV at ff; extracted,
+with measures added by hand to the deck of 56f6c5c). It read 0.104, 0.164, 0.252 and 0.276%
+gain mismatch in ss mismatch samples 1 to 4, and its held reads at +0.68 V lay 4.7 mV
+further from zero than at -0.68 V at ss, an even order that no transistor level shows. First
+attempt at the converter's timing: three cycles of track in a period of five. At tt it read
+94.1 ps of skew, 1.38% gain mismatch and 54.0 ps of delay spread (channel A's delays -39 to
+-93 ps, B's -0.7 to 2.1 ps), because channel B's track was open at each of A's sampling
+edges and drew current through the 50 ohm source, a state the converter never has either.
+Fix: a period of six cycles, the shortest at which neither channel tracks while the other
+samples; each window opens half a nanosecond after the other channel's edge, and no DAC line
+moves within a cycle before it. The bottom plate then trails the ramp by 15 to 19.5 mV at
+every corner (the slope times the follower's delay), the same ss samples read 0.022, 0.016,
+0.029 and 0.002%, and the held reads' even order at ss is gone. The deck simulates 42% more
+time in 13% more time points at tt (15,682 against 13,826).
 
 ## CI budget with the model
 
