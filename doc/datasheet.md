@@ -27,11 +27,11 @@ Full scale is what the DAC can reach. With top-plate sampling every DAC step is 
 
 | figure | value | source and run |
 |---|---|---|
-| full scale at the input, differential | +-0.763 V (tt, ff) to +-0.770 V (ss) | ramp bench, extracted front end, CI run of 8343cb7 |
+| full scale at the input, differential | +-0.763 V (tt, ff) to +-0.765 V (ss) | ramp bench, extracted front end, CI run of 224f5f6 |
 | LSB at the input | about 1.49 mV | 2 x full scale / 1024 |
-| top-plate parasitic, share of C_total | 5.9% (ss) to 8.3% (ff), against a 4.5% budget | ramp bench, extracted front end, CI run of 8343cb7 |
-| track bandwidth of a channel | 1.36 GHz (ss) to 2.04 GHz (ff) | ramp bench, extracted front end, CI run of 8343cb7 |
-| input reaching the held plates through the off switches | 1.38e-3 to 1.51e-3 | ramp bench, extracted front end, CI run of 8343cb7 |
+| top-plate parasitic, share of C_total | 6.0% (ss) to 8.3% (ff), against a 4.5% budget | ramp bench, extracted front end, CI run of 224f5f6 |
+| track bandwidth of a channel | 1.29 GHz (ss) to 2.21 GHz (ff) | ramp bench, extracted front end, CI run of 224f5f6 |
+| input reaching the held plates through the off switches | 1.37e-3 to 1.54e-3 | ramp bench, extracted front end, CI run of 224f5f6 |
 
 ## Timing
 
@@ -57,33 +57,35 @@ The routed sequencer does not meet the first two at the flow's slow corner (1.08
 
 ## Performance
 
-Every figure below comes from the CI run of commit 8343cb7 on a clean clone (2026-12-20) unless the run column says otherwise. The convert, levels and trim figures come from the CI run of commit 120970a (2026-12-21), the first with the whole converter at reltol 1e-3 from the reset state; the skew, gain mismatch, switch stress, delay spread, power, model SNDR, sequencer and flow figures of both runs are the same. "Extracted front end" means the sampling front end is the extracted layout and the other blocks are schematic, as transistors.
+Every figure below comes from the CI run of commit 224f5f6 on a clean clone (2026-12-21) unless the run column says otherwise. "Extracted front end" means the sampling front end is the extracted layout and the other blocks are schematic, as transistors.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| SNDR, -1 dBFS at 5.92 MHz, offset trimmed, gain untrimmed, four mismatch samples | ss: 49.98, 51.27, 50.07, 50.39 dB (not met) | 53 dB | model | model, ss_1v08_m40c |
-| the same | tt: 58.12, 56.88, 57.85 dB, sample 4 no value | 53 dB (stretch 57 dB) | model | model, tt_1v20_27c |
-| the same | ff: 57.00, 57.39, 56.59, 57.70 dB | 53 dB (stretch 57 dB) | model | model, ff_1v32_105c |
-| the same, without mismatch | 58.56 dB | 53 dB | model | model_typical, tt_1v20_27c |
-| the same over 30 samples at ss | 24 ran: mean 51.63 dB, sigma 1.07 dB, lowest 49.98 dB; 22 below 53 dB | 53 dB | model | `make sweep-model` on 8343cb7 (`doc/sweeps/model.md`); 6 samples gave no value |
-| spur at fs/2 (offset), worst | -62.1 dBc | | model | model, tt sample 2 |
-| spur at fs/2 - fin (gain and skew), worst | -53.5 dBc | | model | model, ss sample 3 |
+| SNDR, -1 dBFS at 5.92 MHz, offset trimmed, gain untrimmed, four mismatch samples | ss: 58.41, 55.04, 58.53, 58.43 dB | 53 dB (stretch 57 dB) | model | model, ss_1v08_m40c |
+| the same | tt: 57.89, 57.61, 58.01, 55.91 dB | 53 dB (stretch 57 dB) | model | model, tt_1v20_27c |
+| the same | ff: 57.05, 57.39, 57.02, 56.66 dB | 53 dB (stretch 57 dB) | model | model, ff_1v32_105c |
+| the same, without mismatch | 58.31 dB | 53 dB | model | model_typical, tt_1v20_27c |
+| model against the whole converter on one tone, same 64 instants, noiseless | +2.03 (tt), +3.27 (ss), +0.58 (ff), -1.34 dB (ss sample 2, fs/2 left out) | 1 dB (not met at tt and ss) | model and extracted front end | `make tone` by hand on the circuits of 224f5f6 (`doc/tone/`) |
+| the same over 30 samples at ss | 24 ran: mean 51.63 dB, sigma 1.07 dB, lowest 49.98 dB; 22 below 53 dB | 53 dB | model | `make sweep-model` on 8343cb7 (`doc/sweeps/model.md`), with the earlier model and ramp bench, not rerun; 6 samples gave no value |
+| spur at fs/2 (offset), worst | -58.75 dBc | | model | model, ss sample 2 |
+| spur at fs/2 - fin (gain and skew), worst | -74.23 dBc | | model | model, ss sample 2 |
 | offset left after the model's trim | 0.03 to 0.49 LSB | | model | model |
 | comparator noise, input-referred, estimate from .noise | 0.12 (ss) to 0.18 LSB (ff) rms | | .noise of the preamplifier, schematic | comparators bench inside model |
 | kT/C noise, estimate from .noise | 0.048 (ss) to 0.068 LSB (ff) rms | | .noise, schematic | comparators bench inside model |
-| model against transistor codes, 16 levels | 2 LSB | 2 LSB | model and extracted front end | levels, tt_1v20_27c |
-| word error against the fitted lines | 0.57 LSB (tt), 1.19 LSB (ss), 1.00 LSB (ff) | 2 LSB tt, 3 LSB | extracted front end | convert, CI run of 120970a |
+| model against transistor codes, 16 levels | 1 LSB (tt), 2 LSB (ss), 1 LSB (ff) | 2 LSB (tt the specification's, ss and ff the project's) | model and extracted front end | levels |
+| word error against the fitted lines | 0.57 LSB (tt), 1.19 LSB (ss), 1.00 LSB (ff) | 2 LSB tt, 3 LSB | extracted front end | convert |
 | stream errors | 0 | 0 | extracted front end | convert |
 | power, analog supply and reference | 0.297 mW | 1.0 mW | extracted front end | convert, tt_1v20_27c |
-| code error against the line of 16 levels | 0.44 LSB (tt), 0.59 LSB (ss), 0.36 LSB (ff) | 2 LSB tt, 3 LSB | extracted front end | levels, CI run of 120970a |
-| inter-channel skew | 0.16 (tt), 1.16 (ss), 0.38 ps (ff); 0.95 to 8.05 ps in 8 samples | 15 ps (stretch 5 ps) | extracted front end | ramp |
-| skew over 30 samples | sigma 2.87 ps, worst 9.99 ps | 15 ps | extracted front end | `make sweep-ramp`, commit a42a5ed (`doc/sweeps/ramp.md`) |
-| sampling-delay spread of a channel | 6.91 to 8.66 ps | 20 ps (the project's row) | extracted front end | ramp |
-| gain mismatch | 0.016 to 0.019%; up to 0.023% in 8 samples | 0.2% | extracted front end | ramp |
-| gain mismatch in the model's ramp runs at ss | 0.10 to 0.28% in 4 samples (not met) | 0.2% | extracted front end | ramp inside model, ss_1v08_m40c |
-| device stress in the switches at vdd = 1.32 V | 1.367 to 1.421 V (not met) | 1.32 V | extracted front end | ramp at 1.32 V |
-| forward junction bias in the switches | up to 0.228 V (not met) | reverse-biased | extracted front end | ramp |
-| inter-channel offset after search and trim | 0 (tt), 0.13 (ss), 0 LSB (ff); 0.27 to 0.89 LSB in 4 samples | 1 LSB | extracted front end | trim, CI run of 120970a |
+| code error against the line of 16 levels | 0.44 LSB (tt), 0.59 LSB (ss), 0.36 LSB (ff) | 2 LSB tt, 3 LSB | extracted front end | levels |
+| inter-channel skew | 0.50 (tt), 0.53 (ss), 0.39 ps (ff); 0.95 to 7.81 ps in 8 samples at tt | 15 ps (stretch 5 ps) | extracted front end | ramp |
+| skew and gain mismatch in the model's ramp runs, four samples at every corner | 0.55 to 6.51 ps, 0.002 to 0.029% | 15 ps, 0.2% (the project's rows) | extracted front end | ramp inside model |
+| skew over 30 samples | sigma 2.87 ps, worst 9.99 ps | 15 ps | extracted front end | `make sweep-ramp`, commit a42a5ed (`doc/sweeps/ramp.md`), with the ramp bench tracking 6.3 ns, not rerun |
+| sampling-delay spread of a channel | 3.17 (tt), 11.04 (ss), 1.80 ps (ff) | 20 ps (the project's row) | extracted front end | ramp |
+| gain mismatch | 0.011 to 0.020%; up to 0.028% in 8 samples at tt | 0.2% | extracted front end | ramp |
+| bottom plate behind the input at the sampling edges | 16.7 (tt), 18.1 (ss), 19.5 mV (ff) | | extracted front end | ramp |
+| device stress in the switches at vdd = 1.32 V | 1.368 to 1.419 V (not met) | 1.32 V | extracted front end | ramp at 1.32 V |
+| forward junction bias in the switches | up to 0.240 V (not met) | reverse-biased | extracted front end | ramp |
+| inter-channel offset after search and trim | 0 (tt), 0.13 (ss), 0 LSB (ff); 0.27 to 0.89 LSB in 4 samples | 1 LSB | extracted front end | trim |
 | sequencer testbench: failures, words checked | 0, 2,400 | 0, 1,000 | model and RTL (Verilator) | sequencer |
 | output bits unknown after reset | 0 | 0 | RTL (Icarus) | sequencer |
 | sequencer flow: violations | 0 (and 15 chip density items, apart) | 0 | routed layout | flow |
@@ -126,13 +128,13 @@ The model holds the transistors within 1 dB at ff only. At tt and at ss without 
 
 ![The model's spectrum at the worst corner and sample](model_spectrum.png)
 
-The model's spectrum of the worst run in CI (ss_1v08_m40c, sample 2, 49.98 dB), which is also the lowest of the 30-sample sweep at ss, made by `python3 benches/plots.py worst build/signoff/yucta doc/model_spectrum.png` from that run. The third harmonic and the fs/2 - fin spur are what the slow corner adds to the noise floor.
+The model's spectrum of the worst run in CI (ss_1v08_m40c, sample 2, 55.04 dB; CI run of 224f5f6), made by `python3 benches/plots.py worst build/signoff/yucta doc/model_spectrum.png` from that run. The offset left after the trim (0.49 LSB) sets the fs/2 spur at -58.8 dBc, the largest term.
 
 ## Linearity and matching
 
 ![Code error of the 16 levels at each corner](levels.png)
 
-Each channel's code minus its fitted line at the 16 levels, at the three corners (levels bench, extracted front end, CI run of 120970a; `make plots RUNS=...`). Every code lies within 0.6 LSB of its line. Before the converter started from the reset state, channel A's first level at ss stood 1.65 LSB off.
+Each channel's code minus its fitted line at the 16 levels, at the three corners (levels bench, extracted front end, CI run of 120970a, whose code errors the CI run of 224f5f6 repeats; `make plots RUNS=...`). Every code lies within 0.6 LSB of its line. Before the converter started from the reset state, channel A's first level at ss stood 1.65 LSB off.
 
 ![Skew and gain mismatch over 30 mismatch samples](ramp_sweep.png)
 
@@ -186,6 +188,7 @@ Every bench is a plain ngspice deck or a Python command that writes its own deck
 | sequencer | the self-checking testbench around the model in Verilator (2400 words, four offset settings, resets in mid-conversion) and the reset test in Icarus | failures, words_checked, unknown_outputs |
 | flow | the stock OpenROAD flow of the sequencer, sg13g2_stdcell, 240 MHz, slow and fast Liberty with a 5% derate | violations, setup_slack_ns, hold_slack_ns |
 | frontend | the front end alone, extracted, each switch loaded by its channel's array and preamplifier (154 ns) | skew_ps, delay_spread_ps |
+| tone | outside CI (`make tone`): the whole converter in eight runs of ten words from reset and the model, on the same 64 instants of a coherent tone at 5.94 MHz, noiseless | SNDR with and without fs/2, SFDR and the named spurs of both, the codes word by word |
 | comparators, dac | block benches of both channels that the model reads: offset, pedestal and noise of each channel's sampling and comparator; each bit's weight | see the model's terms |
 | switch, phases, comparator | block benches used while designing; no row reads them | |
 

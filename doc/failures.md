@@ -681,3 +681,13 @@ tiles (about 12% of a whole-converter run, and a quarter of the ramp deck) would
 DAC's unit capacitors and their separate mismatch draws by one device a tile, and the kit
 cells between sequencer and analog blocks as behavioural inverters (10%) would take kit
 devices out of the converter. Neither was taken, and the budget stays open as ci-budget.
+
+**The ramp bench on the converter's timing and the model at every corner cost 50 core-minutes.**
+The CI run of 224f5f6 took 81.5 minutes of wall time and 517 core-minutes of user time (rows
+471.5 CPU minutes: levels 118.9, model 126.1, trim 95.1, ramp 84.4, convert 17.9, frontend
+10.6, flow 10.1, model_typical 8.1, sequencer 0.3), against 75.7 minutes and 466
+core-minutes for 56f6c5c. The ramp deck simulates 309 ns where it simulated 217 ns (13% more
+time points, 36 runs in CI), and the levels bench runs the ramp, dac and comparators benches
+at ss and ff as well as at tt. Neither was traded for a looser tolerance, and the budget
+stays open in `signoff/pending`.
+
