@@ -31,6 +31,7 @@ All figures come from the sign-off run that CI made of commit 224f5f6 on a clean
 | code error against the line of 16 levels, tt / worst corner | 0.44 / 0.59 LSB | 2 / 3 LSB | extracted front end | levels, tt_1v20_27c / ss_1v08_m40c |
 | inter-channel skew, nominal / 8 mismatch samples | 0.53 / 7.81 ps | 15 ps (stretch 5 ps) | extracted front end | ramp, ss_1v08_m40c / tt sample 7 |
 | skew and gain mismatch in the model's ramp runs, four samples at every corner | up to 6.51 ps and 0.029% | 15 ps and 0.2% (the project's rows) | extracted front end | ramp inside model, ss samples 2 and 3 |
+| skew, gain mismatch over 30 mismatch samples at ss | worst 11.87 ps, 0.034% | 15 ps, 0.2% | extracted front end | `make sweep-ramp-ss` on the circuits of 224f5f6, `doc/sweeps/ramp_ss.md` |
 | sampling-delay spread of a channel (the project's row) | 11.04 ps | 20 ps | extracted front end | ramp, ss_1v08_m40c |
 | gain mismatch, nominal / 8 mismatch samples | 0.020 / 0.028% | 0.2% | extracted front end | ramp, ss_1v08_m40c / tt sample 3 |
 | bottom plate behind the input at the ramp bench's sampling edges | 16.7 (tt), 18.1 (ss), 19.5 mV (ff) | | extracted front end | ramp |

@@ -80,6 +80,7 @@ Every figure below comes from the CI run of commit 224f5f6 on a clean clone (202
 | inter-channel skew | 0.50 (tt), 0.53 (ss), 0.39 ps (ff); 0.95 to 7.81 ps in 8 samples at tt | 15 ps (stretch 5 ps) | extracted front end | ramp |
 | skew and gain mismatch in the model's ramp runs, four samples at every corner | 0.55 to 6.51 ps, 0.002 to 0.029% | 15 ps, 0.2% (the project's rows) | extracted front end | ramp inside model |
 | skew over 30 samples | sigma 2.87 ps, worst 9.99 ps | 15 ps | extracted front end | `make sweep-ramp`, commit a42a5ed (`doc/sweeps/ramp.md`), with the ramp bench tracking 6.3 ns, not rerun |
+| skew, gain mismatch and delay spread over 30 samples at ss | skew sigma 3.12 ps, worst 11.87 ps; gain mismatch worst 0.034%; delay spread worst 13.04 ps | 15 ps, 0.2%, 20 ps | extracted front end | `make sweep-ramp-ss` on the circuits of 224f5f6 (`doc/sweeps/ramp_ss.md`) |
 | sampling-delay spread of a channel | 3.17 (tt), 11.04 (ss), 1.80 ps (ff) | 20 ps (the project's row) | extracted front end | ramp |
 | gain mismatch | 0.011 to 0.020%; up to 0.028% in 8 samples at tt | 0.2% | extracted front end | ramp |
 | bottom plate behind the input at the sampling edges | 16.7 (tt), 18.1 (ss), 19.5 mV (ff) | | extracted front end | ramp |
