@@ -471,6 +471,19 @@ and the model bench's SNDR on the saved ss runs 58.4, 55.0, 58.5 and 58.4 dB (sa
 by the offset left after the trim, fs/2 at -58.8 dBc). The dac bench's ratio still carries
 a draw's bit mismatch (sample 2 channel A: cube -0.0065).
 
+**The model against the whole converter on one tone.** With the eighth fit, `make tone` (the
+whole converter in eight runs of ten words and the model on the same 64 instants, noiseless,
+by hand on the circuits of 224f5f6) read the model 2.03 dB above the transistors at tt, 3.27 dB
+at ss and 0.58 dB at ff, and 1.34 dB below them in ss mismatch sample 2 with the fs/2 bin left
+out, against the 1 dB it should hold. Cause, narrowed but not found: the transistors' third
+harmonic near -65 dBc at 5.94 MHz, in phase with an expansive cube, is absent from the model;
+on a copy of the bench at 0.94 MHz the transistors read -77.1 dBc and the model -76.5 dBc, so
+the static shape agrees and the missing term grows with the input's rate of change. A held
+value that depends on the input's slope (the ramp bench samples at one slope magnitude) or on
+the previous sample through the bottom-plate follower's settling would do it. Not fixed; the
+next step is a ramp-bench sample at zero slope or after a different previous level, and a
+model term from it. Listed in `signoff/pending` (model-tone-agreement).
+
 **The planted boot-capacitor fault and the model.** With the ramp bench on the converter's
 timing and the held charge as above, the fault (boot capacitor ten times too small, on a
 patched copy, by hand at tt) read 57.7 dB on model_typical against 58.6 dB without it, so
