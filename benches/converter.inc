@@ -66,73 +66,28 @@ vob2 ob2 0 {vdd*(floor(code_b/4) - 2*floor(code_b/8))}
 vob1 ob1 0 {vdd*(floor(code_b/2) - 2*floor(code_b/4))}
 vob0 ob0 0 {vdd*(floor(code_b/1) - 2*floor(code_b/2))}
 
-* Sequencer in Verilator, its outputs in the order stream, control_a, control_b. The delays are
-* the interface budget of the slow corner: 0.5 ns from the clock edge to a control line (clock
-* tree, register, output buffer; 499 ps here and 1 ps in the inverter below), and 0.4 ns from
-* the decision to the registers (input buffer, logic, setup). Kit cells add their own delay on top.
+* Sequencer in Verilator, its outputs in the order stream, control_a, control_b, each joined by
+* name to the kit cells of logic_interface through a bridge alone, as the routed block's pins are.
+* The delays are the interface budget of the slow corner: 0.5 ns from the clock edge to a control
+* line (clock tree, register, output buffer), and 0.4 ns from the decision to the registers (input
+* buffer, logic, setup). Kit cells add their own delay on top.
 .model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model decision_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=400p fall_delay=400p)
 .model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-.model sequencer d_cosim simulation="$ROOT/build/cosim/yucta_cosim.so" delay=499p
+.model sequencer d_cosim simulation="$ROOT/build/cosim/yucta_cosim.so" delay=500p
 ain1 [clk reset_n oa5 oa4 oa3 oa2 oa1 oa0 ob5 ob4 ob3 ob2 ob1 ob0] [dclk dreset_n doa5 doa4 doa3 doa2 doa1 doa0 dob5 dob4 dob3 dob2 dob1 dob0] tologic
 ain2 [dec_a dec_b] [ddec_a ddec_b] decision_in
 aseq [dclk dreset_n ddec_a ddec_b doa5 doa4 doa3 doa2 doa1 doa0 dob5 dob4 dob3 dob2 dob1 dob0]
-+ [dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dqvalid dqchannel dr_a_sel dr_a_win dr_a_strobe dr_a_up8
-+ dr_a_up7 dr_a_up6 dr_a_up5 dr_a_up4 dr_a_up3 dr_a_up2 dr_a_up1 dr_a_dn8 dr_a_dn7 dr_a_dn6 dr_a_dn5
-+ dr_a_dn4 dr_a_dn3 dr_a_dn2 dr_a_dn1 dr_a_c0p dr_a_c0n dr_b_sel dr_b_win dr_b_strobe dr_b_up8
-+ dr_b_up7 dr_b_up6 dr_b_up5 dr_b_up4 dr_b_up3 dr_b_up2 dr_b_up1 dr_b_dn8 dr_b_dn7 dr_b_dn6 dr_b_dn5
-+ dr_b_dn4 dr_b_dn3 dr_b_dn2 dr_b_dn1 dr_b_c0p dr_b_c0n] sequencer
-* Inverted outputs of the control flops. At the operating point every digital node is 0, so
-* the inversion here rather than in the wrapper starts each line at its reset level: the
-* channels hold and the comparators sit in reset from time zero.
-.model flop_q_bar d_inverter(rise_delay=1p fall_delay=1p)
-ainv_a_sel dr_a_sel dl_a_sel flop_q_bar
-ainv_a_win dr_a_win dl_a_win flop_q_bar
-ainv_a_strobe dr_a_strobe dl_a_strobe flop_q_bar
-ainv_a_up8 dr_a_up8 dl_a_up8 flop_q_bar
-ainv_a_up7 dr_a_up7 dl_a_up7 flop_q_bar
-ainv_a_up6 dr_a_up6 dl_a_up6 flop_q_bar
-ainv_a_up5 dr_a_up5 dl_a_up5 flop_q_bar
-ainv_a_up4 dr_a_up4 dl_a_up4 flop_q_bar
-ainv_a_up3 dr_a_up3 dl_a_up3 flop_q_bar
-ainv_a_up2 dr_a_up2 dl_a_up2 flop_q_bar
-ainv_a_up1 dr_a_up1 dl_a_up1 flop_q_bar
-ainv_a_dn8 dr_a_dn8 dl_a_dn8 flop_q_bar
-ainv_a_dn7 dr_a_dn7 dl_a_dn7 flop_q_bar
-ainv_a_dn6 dr_a_dn6 dl_a_dn6 flop_q_bar
-ainv_a_dn5 dr_a_dn5 dl_a_dn5 flop_q_bar
-ainv_a_dn4 dr_a_dn4 dl_a_dn4 flop_q_bar
-ainv_a_dn3 dr_a_dn3 dl_a_dn3 flop_q_bar
-ainv_a_dn2 dr_a_dn2 dl_a_dn2 flop_q_bar
-ainv_a_dn1 dr_a_dn1 dl_a_dn1 flop_q_bar
-ainv_a_c0p dr_a_c0p dl_a_c0p flop_q_bar
-ainv_a_c0n dr_a_c0n dl_a_c0n flop_q_bar
-ainv_b_sel dr_b_sel dl_b_sel flop_q_bar
-ainv_b_win dr_b_win dl_b_win flop_q_bar
-ainv_b_strobe dr_b_strobe dl_b_strobe flop_q_bar
-ainv_b_up8 dr_b_up8 dl_b_up8 flop_q_bar
-ainv_b_up7 dr_b_up7 dl_b_up7 flop_q_bar
-ainv_b_up6 dr_b_up6 dl_b_up6 flop_q_bar
-ainv_b_up5 dr_b_up5 dl_b_up5 flop_q_bar
-ainv_b_up4 dr_b_up4 dl_b_up4 flop_q_bar
-ainv_b_up3 dr_b_up3 dl_b_up3 flop_q_bar
-ainv_b_up2 dr_b_up2 dl_b_up2 flop_q_bar
-ainv_b_up1 dr_b_up1 dl_b_up1 flop_q_bar
-ainv_b_dn8 dr_b_dn8 dl_b_dn8 flop_q_bar
-ainv_b_dn7 dr_b_dn7 dl_b_dn7 flop_q_bar
-ainv_b_dn6 dr_b_dn6 dl_b_dn6 flop_q_bar
-ainv_b_dn5 dr_b_dn5 dl_b_dn5 flop_q_bar
-ainv_b_dn4 dr_b_dn4 dl_b_dn4 flop_q_bar
-ainv_b_dn3 dr_b_dn3 dl_b_dn3 flop_q_bar
-ainv_b_dn2 dr_b_dn2 dl_b_dn2 flop_q_bar
-ainv_b_dn1 dr_b_dn1 dl_b_dn1 flop_q_bar
-ainv_b_c0p dr_b_c0p dl_b_c0p flop_q_bar
-ainv_b_c0n dr_b_c0n dl_b_c0n flop_q_bar
-aout [dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dqvalid dqchannel dl_a_sel dl_a_win dl_a_strobe dl_a_up8
-+ dl_a_up7 dl_a_up6 dl_a_up5 dl_a_up4 dl_a_up3 dl_a_up2 dl_a_up1 dl_a_dn8 dl_a_dn7 dl_a_dn6 dl_a_dn5
-+ dl_a_dn4 dl_a_dn3 dl_a_dn2 dl_a_dn1 dl_a_c0p dl_a_c0n dl_b_sel dl_b_win dl_b_strobe dl_b_up8
-+ dl_b_up7 dl_b_up6 dl_b_up5 dl_b_up4 dl_b_up3 dl_b_up2 dl_b_up1 dl_b_dn8 dl_b_dn7 dl_b_dn6 dl_b_dn5
-+ dl_b_dn4 dl_b_dn3 dl_b_dn2 dl_b_dn1 dl_b_c0p dl_b_c0n]
++ [dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dqvalid dqchannel d_a_sel d_a_win d_a_strobe d_a_up8
++ d_a_up7 d_a_up6 d_a_up5 d_a_up4 d_a_up3 d_a_up2 d_a_up1 d_a_dn8 d_a_dn7 d_a_dn6 d_a_dn5
++ d_a_dn4 d_a_dn3 d_a_dn2 d_a_dn1 d_a_c0p d_a_c0n d_b_sel d_b_win d_b_strobe d_b_up8
++ d_b_up7 d_b_up6 d_b_up5 d_b_up4 d_b_up3 d_b_up2 d_b_up1 d_b_dn8 d_b_dn7 d_b_dn6 d_b_dn5
++ d_b_dn4 d_b_dn3 d_b_dn2 d_b_dn1 d_b_c0p d_b_c0n] sequencer
+aout [dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dqvalid dqchannel d_a_sel d_a_win d_a_strobe d_a_up8
++ d_a_up7 d_a_up6 d_a_up5 d_a_up4 d_a_up3 d_a_up2 d_a_up1 d_a_dn8 d_a_dn7 d_a_dn6 d_a_dn5
++ d_a_dn4 d_a_dn3 d_a_dn2 d_a_dn1 d_a_c0p d_a_c0n d_b_sel d_b_win d_b_strobe d_b_up8
++ d_b_up7 d_b_up6 d_b_up5 d_b_up4 d_b_up3 d_b_up2 d_b_up1 d_b_dn8 d_b_dn7 d_b_dn6 d_b_dn5
++ d_b_dn4 d_b_dn3 d_b_dn2 d_b_dn1 d_b_c0p d_b_c0n]
 + [q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 qvalid qchannel l_a_sel l_a_win l_a_strobe l_a_up8 l_a_up7 l_a_up6
 + l_a_up5 l_a_up4 l_a_up3 l_a_up2 l_a_up1 l_a_dn8 l_a_dn7 l_a_dn6 l_a_dn5 l_a_dn4 l_a_dn3 l_a_dn2
 + l_a_dn1 l_a_c0p l_a_c0n l_b_sel l_b_win l_b_strobe l_b_up8 l_b_up7 l_b_up6 l_b_up5 l_b_up4 l_b_up3
