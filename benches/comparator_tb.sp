@@ -42,20 +42,20 @@ binn_src inn_s 0 v={vcm} - v(diff)/2
 rinp inp_s inp 50
 rinn inn_s inn 50
 
-* sequencer lines, each the inverse of its signal
+* sequencer lines, active high as the sequencer drives them
 * Nine search frames of four counts (track, then D9) come first. Two frames of eight
 * counts follow: D9 at the threshold plus or minus 0.25 LSB, D8 on a large residue of
 * the other sign from the C8 halves, and D7 after the halves have returned.
 vwin1 win1 0 pulse(0 {vdd} {first*tclk + tctl} {tedge} {tedge} {3*tclk - tedge} {4*tclk} {nsearch})
 vwin2 win2 0 pulse(0 {vdd} {closing*tclk + tctl} {tedge} {tedge} {3*tclk - tedge} {8*tclk} 2)
-bwin l_win 0 v={vdd} - v(win1) - v(win2) - v(op_track)
+bwin l_win 0 v=v(win1) + v(win2) + v(op_track)
 vsel1 sel1 0 pulse(0 {vdd} {(first + 2.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {4*tclk} {nsearch})
 vsel2 sel2 0 pulse(0 {vdd} {(closing + 2.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {8*tclk} 2)
-bsel l_sel 0 v={vdd} - v(sel1) - v(sel2)
+bsel l_sel 0 v=v(sel1) + v(sel2)
 vstrobe1 strobe1 0 pulse(0 {vdd} {(first + 3.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {4*tclk} {nsearch})
 vstrobe2 strobe2 0 pulse(0 {vdd} {(closing + 3.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {2*tclk} 3)
 vstrobe3 strobe3 0 pulse(0 {vdd} {(closing + 11.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {2*tclk} 3)
-bstrobe l_strobe 0 v={vdd} - v(strobe1) - v(strobe2) - v(strobe3)
+bstrobe l_strobe 0 v=v(strobe1) + v(strobe2) + v(strobe3)
 
 * C8 halves for the large residues. The control block sets order to 1 when the last
 * search decision was low, so that the frame with the high D9 comes first and every
@@ -63,9 +63,9 @@ bstrobe l_strobe 0 v={vdd} - v(strobe1) - v(strobe2) - v(strobe3)
 vmove1 move1 0 pulse(0 {vdd} {(closing + 4)*tclk + tctl} {tedge} {tedge} {2*tclk - tedge} {16*tclk} 1)
 vmove2 move2 0 pulse(0 {vdd} {(closing + 12)*tclk + tctl} {tedge} {tedge} {2*tclk - tedge} {16*tclk} 1)
 vorder order 0 dc 1
-bdn8 l_dn8 0 v={vdd} - (v(order) > 0.5 ? v(move1) : v(move2))
-bup8 l_up8 0 v={vdd} - (v(order) > 0.5 ? v(move2) : v(move1))
-vquiet quiet 0 {vdd}
+bdn8 l_dn8 0 v=v(order) > 0.5 ? v(move1) : v(move2)
+bup8 l_up8 0 v=v(order) > 0.5 ? v(move2) : v(move1)
+vquiet quiet 0 0
 * The control block holds the window open for the small-signal runs, so that the top
 * plates have a DC path through the switches.
 vop_track op_track 0 dc 0
@@ -77,8 +77,8 @@ xli l_sel l_win l_strobe l_up8 quiet quiet quiet quiet quiet quiet quiet
 + i_pa8 i_pb8 i_pa7 i_pb7 i_pa6 i_pb6 i_pa5 i_pb5 i_pa4 i_pb4 i_pa3 i_pb3 i_pa2 i_pb2 i_pa1 i_pb1 i_p0
 + i_na8 i_nb8 i_na7 i_nb7 i_na6 i_nb6 i_na5 i_nb5 i_na4 i_nb4 i_na3 i_nb3 i_na2 i_nb2 i_na1 i_nb1 i_n0
 + dec vddd vssd logic_interface
-xselb sel_b vddd vddd vssd sg13g2_inv_1
-xwinb win_b vddd vddd vssd sg13g2_inv_1
+xselb sel_b vssd vddd vssd sg13g2_buf_1
+xwinb win_b vssd vddd vssd sg13g2_buf_1
 
 * phase generator, channel B held in hold
 xphase clk sel_a win_a sel_b win_b trk trkb hold trk_b trkb_b hold_b vdda vssa phase_generator

@@ -36,7 +36,7 @@ binn_src inn_s 0 v={vcm} - v(diff)/2
 rinp inp_s vinp 50
 rinn inn_s vinn 50
 
-* Sequencer lines, each the inverse of its signal. Each channel's frame is six counts: the
+* Sequencer lines as the sequencer drives them. Each channel's frame is six counts: the
 * window opens three cycles before the sampling edge, as in the converter, and the strobe
 * follows the edge by half a cycle. Channel B's frames are three counts later.
 * Both windows stay open while the small-signal copies run, because .ac and .noise take no
@@ -45,22 +45,22 @@ rinn inn_s vinn 50
 * vcm, where the .ic puts them for the transient.
 * A window opening disturbs the input pins for several nanoseconds in the extracted front
 * end, so no window opens within three cycles before either channel's sampling edge.
-vwin_a l_win_a 0 pulse({vdd*(1 - copies)} 0 {first*tclk + tctl} {tedge} {tedge} {3*tclk - tedge} {6*tclk} {nsearch})
-vsel_a l_sel_a 0 pulse({vdd} 0 {(first + 2.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {6*tclk} {nsearch})
-vstrobe_a l_strobe_a 0 pulse({vdd} 0 {(first + 3.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {6*tclk} {nsearch})
-vwin_b l_win_b 0 pulse({vdd*(1 - copies)} 0 {(first + 3)*tclk + tctl} {tedge} {tedge} {3*tclk - tedge} {6*tclk} {nsearch})
-vsel_b l_sel_b 0 pulse({vdd} 0 {(first + 5.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {6*tclk} {nsearch})
-vstrobe_b l_strobe_b 0 pulse({vdd} 0 {(first + 6.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {6*tclk} {nsearch})
+vwin_a l_win_a 0 pulse({vdd*copies} {vdd} {first*tclk + tctl} {tedge} {tedge} {3*tclk - tedge} {6*tclk} {nsearch})
+vsel_a l_sel_a 0 pulse(0 {vdd} {(first + 2.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {6*tclk} {nsearch})
+vstrobe_a l_strobe_a 0 pulse(0 {vdd} {(first + 3.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {6*tclk} {nsearch})
+vwin_b l_win_b 0 pulse({vdd*copies} {vdd} {(first + 3)*tclk + tctl} {tedge} {tedge} {3*tclk - tedge} {6*tclk} {nsearch})
+vsel_b l_sel_b 0 pulse(0 {vdd} {(first + 5.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {6*tclk} {nsearch})
+vstrobe_b l_strobe_b 0 pulse(0 {vdd} {(first + 6.5)*tclk + tctl} {tedge} {tedge} {tclk - tedge} {6*tclk} {nsearch})
 
 * kit cells of the control lines and of the decisions' load, as in logic_interface
-xsel_a sel_a l_sel_a vddd vssd sg13g2_inv_1
-xwin_a win_a l_win_a vddd vssd sg13g2_inv_1
-xstrobe_a strobe_a l_strobe_a vddd vssd sg13g2_inv_4
+xsel_a sel_a l_sel_a vddd vssd sg13g2_buf_1
+xwin_a win_a l_win_a vddd vssd sg13g2_buf_1
+xstrobe_a strobe_a l_strobe_a vddd vssd sg13g2_buf_4
 xdec_a dec_a outp_a vddd vssd sg13g2_buf_1
 xdecn_a decn_a outn_a vddd vssd sg13g2_buf_1
-xsel_b sel_b l_sel_b vddd vssd sg13g2_inv_1
-xwin_b win_b l_win_b vddd vssd sg13g2_inv_1
-xstrobe_b strobe_b l_strobe_b vddd vssd sg13g2_inv_4
+xsel_b sel_b l_sel_b vddd vssd sg13g2_buf_1
+xwin_b win_b l_win_b vddd vssd sg13g2_buf_1
+xstrobe_b strobe_b l_strobe_b vddd vssd sg13g2_buf_4
 xdec_b dec_b outp_b vddd vssd sg13g2_buf_1
 xdecn_b decn_b outn_b vddd vssd sg13g2_buf_1
 

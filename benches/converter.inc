@@ -18,7 +18,8 @@
 * 1e-4 in the runs compared (doc/failures.md).
 .option reltol=1e-3
 
-* Power-up state. The operating point is taken in reset, where both SR latches hold their state
+* Power-up state. Every digital node is 0 at the operating point, which is each control line's
+* reset level, so the operating point is taken in reset. There both SR latches hold their state
 * and the top plates float, so both are set here for the operating point alone. Left free, the
 * latches settled at their metastable point and the operating point at tt found no solution.
 .ic v(outp_a)=0 v(outn_a)={vdd} v(outp_b)=0 v(outn_b)={vdd}

@@ -46,30 +46,30 @@ xwhold hold vssa cparasitic c=10f
 .ic v(top_pa)={vcm} v(top_na)={vcm} v(outp_a)=0 v(outn_a)={vdd}
 .ic v(top_pb)={vcm} v(top_nb)={vcm} v(outp_b)=0 v(outn_b)={vdd}
 
-* sequencer lines, each the inverse of its signal
+* sequencer lines, active high as the sequencer drives them
 * Both channels follow the same lines. A dn line moves the p side's a half to ground and
 * the n side's b half to vref. The C8 halves stay three cycles each way for the settling,
 * the other bits one cycle, and at the end every bit moves at once for the array's reach.
 .param on = {vdd}
-vdn8 l_dn8 0 pwl(0 {on} {t8} {on} {t8 + tedge} 0 {t8 + 3*tcycle} 0 {t8 + 3*tcycle + tedge} {on}
-+ {tall} {on} {tall + tedge} 0)
-vdn7 l_dn7 0 pwl(0 {on} {t7} {on} {t7 + tedge} 0 {t7 + tcycle} 0 {t7 + tcycle + tedge} {on}
-+ {tall} {on} {tall + tedge} 0)
-vdn6 l_dn6 0 pwl(0 {on} {t7 + 2*tcycle} {on} {t7 + 2*tcycle + tedge} 0 {t7 + 3*tcycle} 0 {t7 + 3*tcycle + tedge} {on}
-+ {tall} {on} {tall + tedge} 0)
-vdn5 l_dn5 0 pwl(0 {on} {t7 + 4*tcycle} {on} {t7 + 4*tcycle + tedge} 0 {t7 + 5*tcycle} 0 {t7 + 5*tcycle + tedge} {on}
-+ {tall} {on} {tall + tedge} 0)
-vdn4 l_dn4 0 pwl(0 {on} {t7 + 6*tcycle} {on} {t7 + 6*tcycle + tedge} 0 {t7 + 7*tcycle} 0 {t7 + 7*tcycle + tedge} {on}
-+ {tall} {on} {tall + tedge} 0)
-vdn3 l_dn3 0 pwl(0 {on} {t7 + 8*tcycle} {on} {t7 + 8*tcycle + tedge} 0 {t7 + 9*tcycle} 0 {t7 + 9*tcycle + tedge} {on}
-+ {tall} {on} {tall + tedge} 0)
-vdn2 l_dn2 0 pwl(0 {on} {t7 + 10*tcycle} {on} {t7 + 10*tcycle + tedge} 0 {t7 + 11*tcycle} 0 {t7 + 11*tcycle + tedge} {on}
-+ {tall} {on} {tall + tedge} 0)
-vdn1 l_dn1 0 pwl(0 {on} {t7 + 12*tcycle} {on} {t7 + 12*tcycle + tedge} 0 {t7 + 13*tcycle} 0 {t7 + 13*tcycle + tedge} {on}
-+ {tall} {on} {tall + tedge} 0)
-vc0p l_c0p 0 pwl(0 {on} {t7 + 14*tcycle} {on} {t7 + 14*tcycle + tedge} 0 {t7 + 15*tcycle} 0 {t7 + 15*tcycle + tedge} {on}
-+ {tall} {on} {tall + tedge} 0)
-vquiet quiet 0 {on}
+vdn8 l_dn8 0 pwl(0 0 {t8} 0 {t8 + tedge} {on} {t8 + 3*tcycle} {on} {t8 + 3*tcycle + tedge} 0
++ {tall} 0 {tall + tedge} {on})
+vdn7 l_dn7 0 pwl(0 0 {t7} 0 {t7 + tedge} {on} {t7 + tcycle} {on} {t7 + tcycle + tedge} 0
++ {tall} 0 {tall + tedge} {on})
+vdn6 l_dn6 0 pwl(0 0 {t7 + 2*tcycle} 0 {t7 + 2*tcycle + tedge} {on} {t7 + 3*tcycle} {on} {t7 + 3*tcycle + tedge} 0
++ {tall} 0 {tall + tedge} {on})
+vdn5 l_dn5 0 pwl(0 0 {t7 + 4*tcycle} 0 {t7 + 4*tcycle + tedge} {on} {t7 + 5*tcycle} {on} {t7 + 5*tcycle + tedge} 0
++ {tall} 0 {tall + tedge} {on})
+vdn4 l_dn4 0 pwl(0 0 {t7 + 6*tcycle} 0 {t7 + 6*tcycle + tedge} {on} {t7 + 7*tcycle} {on} {t7 + 7*tcycle + tedge} 0
++ {tall} 0 {tall + tedge} {on})
+vdn3 l_dn3 0 pwl(0 0 {t7 + 8*tcycle} 0 {t7 + 8*tcycle + tedge} {on} {t7 + 9*tcycle} {on} {t7 + 9*tcycle + tedge} 0
++ {tall} 0 {tall + tedge} {on})
+vdn2 l_dn2 0 pwl(0 0 {t7 + 10*tcycle} 0 {t7 + 10*tcycle + tedge} {on} {t7 + 11*tcycle} {on} {t7 + 11*tcycle + tedge} 0
++ {tall} 0 {tall + tedge} {on})
+vdn1 l_dn1 0 pwl(0 0 {t7 + 12*tcycle} 0 {t7 + 12*tcycle + tedge} {on} {t7 + 13*tcycle} {on} {t7 + 13*tcycle + tedge} 0
++ {tall} 0 {tall + tedge} {on})
+vc0p l_c0p 0 pwl(0 0 {t7 + 14*tcycle} 0 {t7 + 14*tcycle + tedge} {on} {t7 + 15*tcycle} {on} {t7 + 15*tcycle + tedge} 0
++ {tall} 0 {tall + tedge} {on})
+vquiet quiet 0 0
 
 * channel A: switches, comparator, interface cells, drivers and array
 xswap inp top_pa trk trkb vdda vssa bootstrap_switch

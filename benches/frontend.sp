@@ -2,7 +2,7 @@ Yucta front end: the sampling front end alone samples a piecewise ramp on both c
 
 * The front end cell with each switch loaded by its channel's top plate (the DAC array with
 * its drivers at rest) and its preamplifier input, enabled from the hold phase as in the
-* converter. sel and win come from pulse sources through the converter's kit inverters.
+* converter. sel and win come from pulse sources through the converter's kit buffers.
 * Each channel samples every four cycles (A on edges 4, 8, ... 32; B two cycles later) at
 * four levels on both slopes, with its samples alternating in sign and the input waiting at
 * the far end of full scale whenever a track opens, as in the ramp bench.
@@ -97,16 +97,16 @@ binn_src inn_src 0 v={vcm} - v(diff)/2
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
-* sel and win, inverted as the sequencer drives them, through kit inverters
+* sel and win as the sequencer drives them, through the converter's kit buffers
 .param open = {2n - tctl}
-vwin_a l_a_win 0 pulse({vdd} 0 {2*tclk + tctl + open} 50p 50p {2*tclk - open - 50p} {4*tclk})
-vsel_a l_a_sel 0 pulse({vdd} 0 {3.5*tclk + tctl} 50p 50p {tclk - 50p} {4*tclk})
-vwin_b l_b_win 0 pulse({vdd} 0 {4*tclk + tctl + open} 50p 50p {2*tclk - open - 50p} {4*tclk})
-vsel_b l_b_sel 0 pulse({vdd} 0 {5.5*tclk + tctl} 50p 50p {tclk - 50p} {4*tclk})
-xwin_a win_a l_a_win vddd vssd sg13g2_inv_1
-xsel_a sel_a l_a_sel vddd vssd sg13g2_inv_1
-xwin_b win_b l_b_win vddd vssd sg13g2_inv_1
-xsel_b sel_b l_b_sel vddd vssd sg13g2_inv_1
+vwin_a l_a_win 0 pulse(0 {vdd} {2*tclk + tctl + open} 50p 50p {2*tclk - open - 50p} {4*tclk})
+vsel_a l_a_sel 0 pulse(0 {vdd} {3.5*tclk + tctl} 50p 50p {tclk - 50p} {4*tclk})
+vwin_b l_b_win 0 pulse(0 {vdd} {4*tclk + tctl + open} 50p 50p {2*tclk - open - 50p} {4*tclk})
+vsel_b l_b_sel 0 pulse(0 {vdd} {5.5*tclk + tctl} 50p 50p {tclk - 50p} {4*tclk})
+xwin_a win_a l_a_win vddd vssd sg13g2_buf_1
+xsel_a sel_a l_a_sel vddd vssd sg13g2_buf_1
+xwin_b win_b l_b_win vddd vssd sg13g2_buf_1
+xsel_b sel_b l_b_sel vddd vssd sg13g2_buf_1
 
 * the front end
 xdut vinp vinn clk sel_a win_a sel_b win_b top_pa top_na top_pb top_nb hold_a hold_b vdda vssa frontend

@@ -62,12 +62,12 @@ xcref vref vssa cap_cmim w=75u l=75u m=3   ; the converter's reference decouplin
 * Channel B stays in hold.
 vclk clk_s 0 pulse(0 {vdd} {tclk} 50p 50p {tclk/2 - 50p} {tclk})
 rclk clk_s clk 50
-vwin win_line 0 pulse({vdd} 0 {open} 50p 50p {3*tclk + tctl - open - 50p} {3*tclk})
-vsel sel_line 0 pulse({vdd} 0 {2.5*tclk + tctl} 50p 50p {tclk - 50p} {3*tclk})
-xwin win_a win_line vdda vssa sg13g2_inv_1
-xsel sel_a sel_line vdda vssa sg13g2_inv_1
-xwinb win_b vdda vdda vssa sg13g2_inv_1
-xselb sel_b vdda vdda vssa sg13g2_inv_1
+vwin win_line 0 pulse(0 {vdd} {open} 50p 50p {3*tclk + tctl - open - 50p} {3*tclk})
+vsel sel_line 0 pulse(0 {vdd} {2.5*tclk + tctl} 50p 50p {tclk - 50p} {3*tclk})
+xwin win_a win_line vdda vssa sg13g2_buf_1
+xsel sel_a sel_line vdda vssa sg13g2_buf_1
+xwinb win_b vssa vdda vssa sg13g2_buf_1
+xselb sel_b vssa vdda vssa sg13g2_buf_1
 
 * Input offset x on each side around vcm (p = vcm + x, n = vcm - x). For the first ten
 * samples it runs at slope from lead before to tail after the clock's 50% point, through

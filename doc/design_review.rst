@@ -6,7 +6,8 @@ from a second review that worked cases from the plan and the specification witho
 simulating, F1 to F6 from a review of the first cut, which ran the switch and dac
 benches and worked the rest by hand, and G1, G4 and G5 from a review of the built
 specification, which ran the whole converter on a tone and the dac and ramp benches at ss
-(its G2, on the strobe, and G3, on the switch's rating, are taken up with those revisions). The figures in the failing-case column of R1 to C4 are
+(its G2, on the strobe, and G3, on the switch's rating, are taken up with those revisions),
+and I1 from the converter assembled from its own views. The figures in the failing-case column of R1 to C4 are
 those reviews' estimates, not simulation results, and those of F1 to F6 come from the runs of
 the first cut that the last review made. The fix column says what the design and its benches do, or, for a part not built yet,
 what its plan holds. The last column names the bench or test that covers each finding
@@ -132,3 +133,8 @@ and says where that bench still misses or is not built; those items stand in
      - medium
      - The ramp bench tracks three cycles before every edge, each channel sampling every six cycles, so that neither channel tracks while the other samples and no DAC moves within a cycle before the other channel's edge; it prints the bottom plate's distance from the input at each edge (``bottom_lag_a_mv``, ``bottom_lag_b_mv``). The follower itself is unchanged, and it now trails the moving input by 15 to 19.5 mV at every corner, which is the ramp's slope times its delay. Its repair comes with the switch's revision.
      - the project's rows model_skew and model_gain_match on the ramp runs inside every model draw (four samples at every corner; up to 6.51 ps and 0.029% in the CI run of 224f5f6, where the same ss samples read 0.10 to 0.28% before); ``make sweep-ramp-ss``, the ramp over 30 mismatch samples at ss.
+   * - I1
+     - Sequencer pins joined to logic_interface delivered every control line inverted; convert at tt read 568.69 LSB off its line.
+     - high
+     - logic_interface made non-inverting; the benches' XSPICE inverters removed.
+     - convert's function rows, every corner.

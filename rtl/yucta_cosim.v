@@ -1,7 +1,7 @@
-// Sequencer for d_cosim in ngspice. Control lines leave as the flops hold them;
-// the deck inverts them ahead of the kit inverter that each reaches the analog
-// blocks through. No port is wider than 32 bits: ngspice's Verilator shim shifts
-// an int by the bit index, so bit 32 and above land on the low bits.
+// Sequencer for d_cosim in ngspice. Control lines leave as the flops hold them,
+// active high, as the routed block's pins do. No port is wider than 32 bits:
+// ngspice's Verilator shim shifts an int by the bit index, so bit 32 and above
+// land on the low bits.
 module yucta_cosim (
     input  wire [15:0] in,
     output wire [20:0] control_a,

@@ -172,7 +172,7 @@ The sampling instant is where this design differs from a plain SAR. The track ph
 
 Each switch turns off on one path whatever its input. At the sampling edge a local inverter from trkb lifts the PMOS gate that ties the switch's gate to the boot capacitor, so the gate is isolated at once, and an NMOS drops it onto the bottom plate, which turns a low input off within picoseconds. A high input stays on the boot capacitor until the bottom-plate pull-down has taken the plate below vdda less a threshold, and that device is sized so that this ends at about the same time. The four switches, the phase generator and the routes between them form one cell, `frontend`, which is drawn from the kit's PCells by `layout/frontend.py` with channel B's half the mirror image of channel A's, so the trk, trkb and hold routes of the two channels are equal by construction. Every bench simulates that cell extracted (wire capacitance).
 
-The sequencer (`rtl/sequencer.sv`, `rtl/sar_channel.sv`) holds both channel counters and their sampled flags, the SAR registers, the DAC controls, strobes, window and select lines, the offset subtraction and the output mux. Each channel's words are marked valid only after it has sampled once since reset. In ngspice it runs in Verilator through d_cosim, and every control line passes through a kit inverter before it reaches an analog block.
+The sequencer (`rtl/sequencer.sv`, `rtl/sar_channel.sv`) holds both channel counters and their sampled flags, the SAR registers, the DAC controls, strobes, window and select lines, the offset subtraction and the output mux. Each channel's words are marked valid only after it has sampled once since reset. Its control lines are active high, and each reaches its analog block through the kit cells of `circuits/logic_interface.spice`. Select, window, strobe and C0 pass through a buffer. For each split bit the line drives an inverter for the half that takes its complement, and that inverter drives a second one for the other half. In ngspice the sequencer runs in Verilator through d_cosim, and its output pins join those cells through the bridges alone.
 
 ## Benches
 

@@ -20,6 +20,22 @@ inputs at 0, so the asynchronous reset saw no falling edge and the counters kept
 initial zero. Fix: the bench drives a reset pulse (high, low, high), as a power-on reset
 circuit would.
 
+**Control lines inverted at the analog blocks.** With the sequencer's output pins joined to
+logic_interface through the bridges alone, as the routed block joins them, convert at
+tt_1v20_27c read the words 0, 0, 0, 0, 31, 1023, 1023, 1023 for a ramp from -0.70 to
++0.70 V (fit error 568.69 LSB, 1.096 mW). Cause: `rtl/sequencer.sv` drives every control
+line active high, and logic_interface passed each through one kit inverter, so every line
+reached its block inverted. The benches had converted only because `benches/converter.inc`
+held 42 XSPICE inverters between the co-simulation and the kit cells, put there so that the
+operating point would start in the reset state (CI within 30 minutes, below), and no built
+view held that inversion. Fix: logic_interface is non-inverting. Select, window, strobe and
+C0 pass through kit buffers whose output stage is the inverter each replaces, and each split
+bit's line drives the inverter of the half that takes its complement, which drives the other
+half, so the DAC lines gain no stage. The sequencer, its flow and the model are unchanged.
+The operating point is still the reset state, because every digital node starts at 0, which
+is now each line's reset level. The block benches drive their l_ lines active high. Convert
+then read 0.57, 1.19 and 1.00 LSB at tt, ss and ff, as with the XSPICE inverters.
+
 ## Bootstrapped switch and phase generator
 
 **Turn-off cascode over its rating.** The cascode of the gate pull-down reached 1.62 V
@@ -593,6 +609,8 @@ state. That operating point failed at tt (gmin stepping failed, no solution), wi
 plates floating in hold and the latches free. Left free, the latches settled at their
 metastable point (0.53 V at ss, 0.63 V at ff). With `.ic` on both SR latch outputs and the
 four top plates, held for the operating point alone, it converges at all three corners.
+Those XSPICE inverters later turned out to be the only place that held the interface's
+polarity, and were replaced by a non-inverting logic_interface (Sequencer in ngspice, above).
 
 **Tried and withdrawn on the way.** `.nodeset` on the SR latch outputs with the old
 polarity had no effect, because the StrongARM forced both outputs high at the operating point.
