@@ -44,7 +44,7 @@ All figures come from the sign-off run that CI made of commit 224f5f6 on a clean
 | front end's DRC, LVS, area | 0 errors, match, 20,586 um2 | | extracted layout | signoff/frontend.toml |
 | planted faults | all four caught | | | phase path 92.6 ps skew, route 36.1 ps skew (front end), boot capacitor 651 ps delay spread, offset sign 2,100 failures |
 
-The front end's configuration ends SIGNOFF PASS. The converter's ends SIGNOFF OPEN: every row that ran is met except switch_stress and flow_setup_slack, which stand in `signoff/pending` with their reasons, and the four planted faults are caught. The model's SNDR at the slow corner once missed 53 dB, which this page put on the switches' third order and the channels' gain difference; both came from the model's parameterisation and from a ramp bench that tracked half as long as the converter, and neither the transistor levels nor the whole converter on a tone show them (`doc/failures.md`, Real-number model). The model now meets 53 dB at every corner and sample, but on the same instants of a tone it reads 2 to 3 dB above the transistors at tt and ss without mismatch, which stands in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every figure with its source, the area and the plots.
+The front end's configuration ends SIGNOFF PASS. The converter's ends SIGNOFF OPEN: every row that ran is met except switch_stress and flow_setup_slack, which stand in `signoff/pending` with their reasons, and the four planted faults are caught. The benches give the sequencer's outputs and inputs the interface budgets of the datasheet's Timing section, and with the routed sequencer's own delays in their place the converter fails its function at the slow corner. The model's SNDR at the slow corner once missed 53 dB, which this page put on the switches' third order and the channels' gain difference; both came from the model's parameterisation and from a ramp bench that tracked half as long as the converter, and neither the transistor levels nor the whole converter on a tone show them (`doc/failures.md`, Real-number model). The model now meets 53 dB at every corner and sample, but on the same instants of a tone it reads 2 to 3 dB above the transistors at tt and ss without mismatch, which stands in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every figure with its source, the area and the plots.
 
 ## Running it
 

@@ -1,6 +1,6 @@
 # Yucta datasheet
 
-Yucta is a two-channel time-interleaved 10-bit SAR ADC on IHP SG13G2 (sg13_lv devices, cap_cmim, rppd) for the video front end of a display or set-top SoC. It converts a differential input at 20 MS/s from one 240 MHz clock and a 0.8 V reference supplied by the SoC. Each channel converts at 10 MS/s in 24 clock cycles, channel B runs 12 cycles behind channel A, and the two channels' words leave as one stream with a channel flag. The converter's figures hold over 1.08 to 1.32 V and -40 to 105 C.
+Yucta is a two-channel time-interleaved 10-bit SAR ADC on IHP SG13G2 (sg13_lv devices, cap_cmim, rppd) for the video front end of a display or set-top SoC. It converts a differential input at 20 MS/s from one 240 MHz clock and a 0.8 V reference supplied by the SoC. Each channel converts at 10 MS/s in 24 clock cycles, channel B runs 12 cycles behind channel A, and the two channels' words leave as one stream with a channel flag. The converter's figures hold over 1.08 to 1.32 V and -40 to 105 C with the sequencer's interface budgets of the Timing section.
 
 ## Using it
 
@@ -53,7 +53,7 @@ The track phase of each channel ends on the master clock's rising edge through a
 | decision to the registers (input buffer, logic, setup) | 0.4 ns |
 | comparator, strobe to decision, of the 2.08 ns half cycle | 1.18 ns less the kit cells' delay |
 
-The routed sequencer does not meet the first two at the flow's slow corner (1.08 V, 125 C): its outputs leave 0.95 to 1.04 ns after the clock edge (flow bench, `signoff sim` while designing, routed layout), and the figures below give the slack. See Open items.
+The routed sequencer does not meet the first two at the flow's slow corner (1.08 V, 125 C): its outputs leave 0.95 to 1.04 ns after the clock edge (flow bench, `signoff sim` while designing, routed layout), and the figures below give the slack. With the routed sequencer's own delays on the bridges the converter's words are wrong at the slow corner, so the converter's figures on this page hold only with the budgets above. See Open items.
 
 ## Performance
 
