@@ -117,22 +117,22 @@ and says where that bench still misses or is not built; those items stand in
      - CI took 94 of its 120 minutes and 662 core-minutes on 8 cores before the extracted front end, the model and the flow were added.
      - high
      - Every transient takes 1 ns as its largest step, the offset search takes five conversions a channel, a confirming trim session runs only where supply or temperature differ from the search's and starts at the step that the search and the codes predict (three or four conversions a channel), every command bench runs one ngspice process at a time, so that no more ngspice processes run than cores, a command bench adds up to two processes only on cores that signoff's pool leaves free, the whole converter's benches (convert, levels, trim) take reltol 1e-3 and start from the sequencer's reset state (the same level codes, convert words and trim search as 1e-4 at tt, and the same convert words at ss and ff), and the ramp bench drives the DAC drivers' inputs from sources instead of 68 kit inverters and takes its stress figures from the saved voltages instead of behavioural sources.
-     - CI's own run: ``benches/cpu_report.py`` prints each bench's CPU time, and the README's time table gives it against the budget. With the whole converter at reltol 1e-3 the CI run of 56f6c5c took 75.7 minutes and 466 core-minutes on a machine that takes twice the time per Newton iteration of earlier runs, over the budget of 30 minutes and 220 core-minutes. The runs that the rows ask for take 434 of them at the loosest tolerance that keeps their figures. With the ramp bench on the converter's timing and the model at every corner of the levels bench, the CI run of 224f5f6 took 81.5 minutes and 517 core-minutes (listed in ``signoff/pending``).
+     - CI's own run: ``benches/cpu_report.py`` prints each bench's CPU time, and the README's time table gives it against the budget. With the whole converter at reltol 1e-3 the CI run of 56f6c5c took 75.7 minutes and 466 core-minutes on a machine that takes twice the time per Newton iteration of earlier runs, over the budget of 30 minutes and 220 core-minutes. The runs that the rows ask for take 434 of them at the loosest tolerance that keeps their figures. With the ramp bench on the converter's timing and the model at every corner of the levels bench, the CI run of 224f5f6 took 81.5 minutes and 517 core-minutes, and the same work took 37.0 minutes and 237 core-minutes in the CI run of b3df545 on a faster machine (listed in ``signoff/pending``).
    * - G1
      - The model's third order at ss came from its parameterisation: the ramp bench's held reads went back to charge through a map fitted to the dac bench's steps from rest, which turned nearly linear reads into a compressive charge (HD3 -54 dBc). The model bench read 53.0 dB at ss without mismatch where the whole converter on a tone read 60.3 dB (HD3 -70.7 dBc), and nothing compared model and transistors away from tt.
      - high
      - The held charge is taken in the state the comparator sees it. Each sample's read nearer zero (before the array's step at the low level, after every split half has moved 510 units at the high level) gives its charge, in units of the channel's own array, with the map's slope from that step and only its cube's ratio from the dac bench (``benches/model.py``, doc/failures.md, Real-number model). The levels bench runs the model at every corner.
-     - levels ``model_error_lsb`` at every corner (1, 2 and 1 LSB at tt, ss and ff in the CI run of 224f5f6), with the project's row model_agreement_corners at ss and ff beside the locked row at tt; ``make tone`` (``benches/tone.py``) puts the whole converter on transistors and the model on the same 64 instants of a coherent tone, pages in ``doc/tone/``. There the model reads 2.0 and 3.3 dB above the transistors at tt and ss, because the transistors' third harmonic at 5.94 MHz, which falls away at 0.94 MHz, has no term in the model; this stands in ``signoff/pending``.
+     - levels ``model_error_lsb`` at every corner (1, 2 and 1 LSB at tt, ss and ff in the CI run of b3df545), with the project's row model_agreement_corners at ss and ff beside the locked row at tt; ``make tone`` (``benches/tone.py``) puts the whole converter on transistors and the model on the same 64 instants of a coherent tone, pages in ``doc/tone/``. There the model reads 2.0 and 3.3 dB above the transistors at tt and ss, because the transistors' third harmonic at 5.94 MHz, which falls away at 0.94 MHz, has no term in the model; this stands in ``signoff/pending``.
    * - G4
      - Channel A's first word after reset sat up to 1.65 LSB off its line at ss, with a 0.85 LSB step at mid-scale, where channel B's did not. The whole converter's runs started from an operating point with the switches in track and held at 0.55 ns, a state the converter never has after reset, and A's first conversion came from it.
      - medium
      - The whole converter starts from the sequencer's reset state, both channels in hold with the plates at the common mode, so A's first track samples the input as every later one does. A's first track is two cycles, not three (review finding H1); the sequencer change that gives it three comes with the strobe's revision.
-     - levels at ss: channel A 0.59 LSB and channel B 0.52 LSB from their lines, both within the rounding pattern of tt (0.44 LSB); convert's first word at ss 0.5 LSB off the line of A's other words.
+     - levels at ss: channel A 0.67 LSB and channel B 0.69 LSB from their lines in the CI run of b3df545, where tt reads 0.44 LSB; convert's first word at ss 0.5 LSB off the line of A's other words.
    * - G5
      - The ramp bench tracked about 6.3 ns where the converter tracks 12.5 ns, so the bottom-plate follower left the bottom plate 24 to 95 mV below the input at its sampling edges at ss, and the bench read 0.10 to 0.28% gain mismatch in four mismatch samples at ss where the converter on a tone showed about 0.02%. Its held reads also set the model.
      - medium
      - The ramp bench tracks three cycles before every edge, each channel sampling every six cycles, so that neither channel tracks while the other samples and no DAC moves within a cycle before the other channel's edge; it prints the bottom plate's distance from the input at each edge (``bottom_lag_a_mv``, ``bottom_lag_b_mv``). The follower itself is unchanged, and it now trails the moving input by 15 to 19.5 mV at every corner, which is the ramp's slope times its delay. Its repair comes with the switch's revision.
-     - the project's rows model_skew and model_gain_match on the ramp runs inside every model draw (four samples at every corner; up to 6.51 ps and 0.029% in the CI run of 224f5f6, where the same ss samples read 0.10 to 0.28% before); ``make sweep-ramp-ss``, the ramp over 30 mismatch samples at ss.
+     - the project's rows model_skew and model_gain_match on the ramp runs inside every model draw (four samples at every corner; up to 11.02 ps and 0.041% in the CI run of b3df545, where ss samples of the 6.3 ns track read 0.10 to 0.28%); ``make sweep-ramp-ss``, the ramp over 30 mismatch samples at ss.
    * - I1
      - Sequencer pins joined to logic_interface delivered every control line inverted; convert at tt read 568.69 LSB off its line.
      - high

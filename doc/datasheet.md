@@ -27,11 +27,11 @@ Full scale is what the DAC can reach. With top-plate sampling every DAC step is 
 
 | figure | value | source and run |
 |---|---|---|
-| full scale at the input, differential | +-0.763 V (tt, ff) to +-0.765 V (ss) | ramp bench, extracted front end, CI run of 224f5f6 |
+| full scale at the input, differential | +-0.763 V (tt, ff) to +-0.765 V (ss) | ramp bench, extracted front end, CI run of b3df545 |
 | LSB at the input | about 1.49 mV | 2 x full scale / 1024 |
-| top-plate parasitic, share of C_total | 6.0% (ss) to 8.3% (ff), against a 4.5% budget | ramp bench, extracted front end, CI run of 224f5f6 |
-| track bandwidth of a channel | 1.29 GHz (ss) to 2.21 GHz (ff) | ramp bench, extracted front end, CI run of 224f5f6 |
-| input reaching the held plates through the off switches | 1.37e-3 to 1.54e-3 | ramp bench, extracted front end, CI run of 224f5f6 |
+| top-plate parasitic, share of C_total | 6.0% (ss) to 8.3% (ff), against a 4.5% budget | ramp bench, extracted front end, CI run of b3df545 |
+| track bandwidth of a channel | 1.29 GHz (ss) to 2.21 GHz (ff) | ramp bench, extracted front end, CI run of b3df545 |
+| input reaching the held plates through the off switches | 1.37e-3 to 1.54e-3 | ramp bench, extracted front end, CI run of b3df545 |
 
 ## Timing
 
@@ -57,42 +57,42 @@ The routed sequencer does not meet the first two at the flow's slow corner (1.08
 
 ## Performance
 
-Every figure below comes from the CI run of commit 224f5f6 on a clean clone (2026-12-21) unless the run column says otherwise. "Extracted front end" means the sampling front end is the extracted layout and the other blocks are schematic, as transistors.
+Every figure below comes from the CI run of commit b3df545 on a clean clone (2026-12-22) unless the run column says otherwise. "Extracted front end" means the sampling front end is the extracted layout and the other blocks are schematic, as transistors.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| SNDR, -1 dBFS at 5.92 MHz, offset trimmed, gain untrimmed, four mismatch samples | ss: 58.41, 55.04, 58.53, 58.43 dB | 53 dB (stretch 57 dB) | model | model, ss_1v08_m40c |
-| the same | tt: 57.89, 57.61, 58.01, 55.91 dB | 53 dB (stretch 57 dB) | model | model, tt_1v20_27c |
-| the same | ff: 57.05, 57.39, 57.02, 56.66 dB | 53 dB (stretch 57 dB) | model | model, ff_1v32_105c |
-| the same, without mismatch | 58.31 dB | 53 dB | model | model_typical, tt_1v20_27c |
+| SNDR, -1 dBFS at 5.92 MHz, offset trimmed, gain untrimmed, four mismatch samples | ss: 57.92, 56.59, 57.59, 57.87 dB | 53 dB (stretch 57 dB) | model | model, ss_1v08_m40c |
+| the same | tt: 57.83, 57.48, 56.99, 58.35 dB | 53 dB (stretch 57 dB) | model | model, tt_1v20_27c |
+| the same | ff: 57.42, 57.64, 57.45, 56.61 dB | 53 dB (stretch 57 dB) | model | model, ff_1v32_105c |
+| the same, without mismatch | 58.34 dB | 53 dB | model | model_typical, tt_1v20_27c |
 | model against the whole converter on one tone, same 64 instants, noiseless | +2.03 (tt), +3.27 (ss), +0.58 (ff), -1.34 dB (ss sample 2, fs/2 left out) | 1 dB (not met at tt and ss) | model and extracted front end | `make tone` by hand on the circuits of 224f5f6 (`doc/tone/`) |
 | the same over 30 samples at ss | 24 ran: mean 51.63 dB, sigma 1.07 dB, lowest 49.98 dB; 22 below 53 dB | 53 dB | model | `make sweep-model` on 8343cb7 (`doc/sweeps/model.md`), with the earlier model and ramp bench, not rerun; 6 samples gave no value |
-| spur at fs/2 (offset), worst | -58.75 dBc | | model | model, ss sample 2 |
-| spur at fs/2 - fin (gain and skew), worst | -74.23 dBc | | model | model, ss sample 2 |
-| offset left after the model's trim | 0.03 to 0.49 LSB | | model | model |
+| spur at fs/2 (offset), worst | -62.48 dBc | | model | model, ff sample 4 |
+| spur at fs/2 - fin (gain and skew), worst | -73.88 dBc | | model | model, ss sample 2 |
+| offset left after the model's trim | 0.09 to 0.58 LSB | | model | model |
 | comparator noise, input-referred, estimate from .noise | 0.12 (ss) to 0.18 LSB (ff) rms | | .noise of the preamplifier, schematic | comparators bench inside model |
 | kT/C noise, estimate from .noise | 0.048 (ss) to 0.068 LSB (ff) rms | | .noise, schematic | comparators bench inside model |
 | model against transistor codes, 16 levels | 1 LSB (tt), 2 LSB (ss), 1 LSB (ff) | 2 LSB (tt the specification's, ss and ff the project's) | model and extracted front end | levels |
 | word error against the fitted lines | 0.57 LSB (tt), 1.19 LSB (ss), 1.00 LSB (ff) | 2 LSB tt, 3 LSB | extracted front end | convert |
 | stream errors | 0 | 0 | extracted front end | convert |
 | power, analog supply and reference | 0.297 mW | 1.0 mW | extracted front end | convert, tt_1v20_27c |
-| code error against the line of 16 levels | 0.44 LSB (tt), 0.59 LSB (ss), 0.36 LSB (ff) | 2 LSB tt, 3 LSB | extracted front end | levels |
-| inter-channel skew | 0.50 (tt), 0.53 (ss), 0.39 ps (ff); 0.95 to 7.81 ps in 8 samples at tt | 15 ps (stretch 5 ps) | extracted front end | ramp |
-| skew and gain mismatch in the model's ramp runs, four samples at every corner | 0.55 to 6.51 ps, 0.002 to 0.029% | 15 ps, 0.2% (the project's rows) | extracted front end | ramp inside model |
+| code error against the line of 16 levels | 0.44 LSB (tt), 0.69 LSB (ss), 0.36 LSB (ff) | 2 LSB tt, 3 LSB | extracted front end | levels |
+| inter-channel skew | 0.45 (tt), 0.44 (ss), 0.43 ps (ff); 1.13 to 6.42 ps in 8 samples at tt | 15 ps (stretch 5 ps) | extracted front end | ramp |
+| skew and gain mismatch in the model's ramp runs, four samples at every corner | 1.44 to 11.02 ps, 0.0004 to 0.041% | 15 ps, 0.2% (the project's rows) | extracted front end | ramp inside model |
 | skew over 30 samples | sigma 2.87 ps, worst 9.99 ps | 15 ps | extracted front end | `make sweep-ramp`, commit a42a5ed (`doc/sweeps/ramp.md`), with the ramp bench tracking 6.3 ns, not rerun |
 | skew, gain mismatch and delay spread over 30 samples at ss | skew sigma 3.12 ps, worst 11.87 ps; gain mismatch worst 0.034%; delay spread worst 13.04 ps | 15 ps, 0.2%, 20 ps | extracted front end | `make sweep-ramp-ss` on the circuits of 224f5f6 (`doc/sweeps/ramp_ss.md`) |
-| sampling-delay spread of a channel | 3.17 (tt), 11.04 (ss), 1.80 ps (ff) | 20 ps (the project's row) | extracted front end | ramp |
-| gain mismatch | 0.011 to 0.020%; up to 0.028% in 8 samples at tt | 0.2% | extracted front end | ramp |
+| sampling-delay spread of a channel | 3.14 (tt), 11.24 (ss), 2.13 ps (ff) | 20 ps (the project's row) | extracted front end | ramp |
+| gain mismatch | 0.011 to 0.020%; up to 0.019% in 8 samples at tt | 0.2% | extracted front end | ramp |
 | bottom plate behind the input at the sampling edges | 16.7 (tt), 18.1 (ss), 19.5 mV (ff) | | extracted front end | ramp |
-| device stress in the switches at vdd = 1.32 V | 1.368 to 1.419 V (not met) | 1.32 V | extracted front end | ramp at 1.32 V |
+| device stress in the switches at vdd = 1.32 V | 1.366 to 1.419 V (not met) | 1.32 V | extracted front end | ramp at 1.32 V |
 | forward junction bias in the switches | up to 0.240 V (not met) | reverse-biased | extracted front end | ramp |
-| inter-channel offset after search and trim | 0 (tt), 0.13 (ss), 0 LSB (ff); 0.27 to 0.89 LSB in 4 samples | 1 LSB | extracted front end | trim |
+| inter-channel offset after search and trim | 0 (tt), 0.25 (ss), 0 LSB (ff); 0.33 to 0.63 LSB in 4 samples | 1 LSB | extracted front end | trim |
 | sequencer testbench: failures, words checked | 0, 2,400 | 0, 1,000 | model and RTL (Verilator) | sequencer |
 | output bits unknown after reset | 0 | 0 | RTL (Icarus) | sequencer |
 | sequencer flow: violations | 0 (and 15 chip density items, apart) | 0 | routed layout | flow |
 | sequencer flow: setup slack, slow / fast | -0.543 (not met) / +0.063 ns | 0 | routed layout | flow |
 | sequencer flow: hold slack | +0.053 ns | 0 | routed layout | flow |
-| skew of the front end alone | 0.19 (tt), 0.54 (ss), 0.09 ps (ff) | 15 ps | extracted layout | frontend (`signoff/frontend.toml`) |
+| skew of the front end alone | 0.08 (tt), 0.65 (ss), 0.27 ps (ff) | 15 ps | extracted layout | frontend (`signoff/frontend.toml`) |
 
 The limits are the specification's, and the delay spread is the project's own row. A "not met" row is listed in `signoff/pending` with its reason.
 
@@ -129,13 +129,13 @@ The model holds the transistors within 1 dB at ff only. At tt and at ss without 
 
 ![The model's spectrum at the worst corner and sample](model_spectrum.png)
 
-The model's spectrum of the worst run in CI (ss_1v08_m40c, sample 2, 55.04 dB; CI run of 224f5f6), made by `python3 benches/plots.py worst build/signoff/yucta doc/model_spectrum.png` from that run. The offset left after the trim (0.49 LSB) sets the fs/2 spur at -58.8 dBc, the largest term.
+The model's spectrum of the worst run in CI (ss_1v08_m40c, sample 2, 56.59 dB; CI run of b3df545), made by `python3 benches/plots.py worst build/signoff/yucta doc/model_spectrum.png` from that run. The offset left after the trim (0.34 LSB) sets the fs/2 spur at -62.9 dBc, the largest term.
 
 ## Linearity and matching
 
 ![Code error of the 16 levels at each corner](levels.png)
 
-Each channel's code minus its fitted line at the 16 levels, at the three corners (levels bench, extracted front end, CI run of 120970a, whose code errors the CI run of 224f5f6 repeats; `make plots RUNS=...`). Every code lies within 0.6 LSB of its line. Before the converter started from the reset state, channel A's first level at ss stood 1.65 LSB off.
+Each channel's code minus its fitted line at the 16 levels, at the three corners (levels bench, extracted front end, CI run of b3df545; `make plots RUNS=...`). Every code lies within 0.7 LSB of its line. Before the converter started from the reset state, channel A's first level at ss stood 1.65 LSB off.
 
 ![Skew and gain mismatch over 30 mismatch samples](ramp_sweep.png)
 
